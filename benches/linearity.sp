@@ -1,0 +1,35 @@
+linearity: 15 MHz tone at the element, amplitude stepped; fundamental by Fourier (post script)
+* Each step starts from the operating point and runs 3 us (45 cycles); measure/linearity.py
+* takes the last 20 cycles of each, finds the first 1 dB move of the gain in either direction
+* (the triode device can expand before it clips) and the THD at 200 nA pp.
+.include circuits/tia_channel.spice
+.param amp=20n
+Vdd vdd 0 {vdd}
+Vel el 0 0
+Iel el in dc 0 sin(0 {amp/2} 15meg 0)
+Cel in el 150f
+Cpad in 0 350f
+Iref 0 iref dc 20u
+Rsrc iref 0 10meg
+Csrc iref 0 1p
+Vpd pds 0 0
+Rpd pds pd 1k
+X1 in out iref pd vdd 0 tia_channel
+Cload out 0 2p
+.option reltol=1e-4 method=gear
+.save v(out)
+.control
+compose av values 20 100 200 300 400 500 600 800 1000 1200 1500 2000 2500 3000
+echo "* index amplitude_pp_nA" > lin_amps.txt
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let ampv = const.av[$k]*1e-9
+  let apn = const.av[$k]
+  alterparam amp = $&ampv
+  reset
+  tran 0.25n 3u 0 0.5n
+  wrdata lin_$k.dat v(out)
+  echo "$k $&apn" >> lin_amps.txt
+  destroy all
+end
+.endc
+.end

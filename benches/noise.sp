@@ -1,0 +1,33 @@
+noise: input-referred current noise from .noise, power-averaged over 10 to 20 MHz
+* Input-referred to the element current source Iel (the source itself is noiseless here, so
+* the figure excludes it). in_fa: sqrt of the mean of inoise^2 over 10 to 20 MHz (linear
+* grid), fA/rtHz; in_int_na: the noise integrated over the band, nA rms. The three largest
+* contributors at 15 MHz are listed after the figures.
+.include circuits/tia_channel.spice
+Vdd vdd 0 {vdd}
+Vel el 0 0
+Iel el in dc 0 ac 1
+Cel in el 150f
+Cpad in 0 350f
+Iref 0 iref dc 20u
+Rsrc iref 0 10meg
+Csrc iref 0 1p
+Vpd pds 0 0
+Rpd pds pd 1k
+X1 in out iref pd vdd 0 tia_channel
+Cload out 0 2p
+.option reltol=1e-4
+.control
+op
+noise v(out) Iel lin 101 10meg 20meg
+setplot noise1
+let in2 = inoise_spectrum^2
+let inm = mean(in2)
+let in_fa = sqrt(inm)*1e15
+let in_int = sqrt(inm*10e6)*1e9
+echo "in_fa = $&in_fa"
+echo "in_int_na = $&in_int"
+noise v(out) Iel lin 1 15meg 15meg 1
+print all > contrib.txt
+.endc
+.end

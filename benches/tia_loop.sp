@@ -1,0 +1,44 @@
+tia_loop: return ratio of the shunt-feedback loop, Middlebrook double injection at fb
+* The channel's leaves are wired as in circuits/tia_channel.spice, with the loop follower's
+* output (fbs, driver side) and fb (load side: RF, the gate divider, the buffer) joined by a
+* 0 V probe source, so the bias is not moved. Run 1 injects a voltage (Tv = -v(fbs)/v(fb)),
+* run 2 a current into fb (Ti); T = (Tv Ti - 1)/(Tv + Ti + 2). measure/loopgain.py reads
+* tia_loop.dat and prints pm_deg and ugf_mhz.
+.include circuits/tia_channel.spice
+.param vac=1 iac=0
+.subckt tia_channel_lb in out iref pd vdd vss fb fbs
+XBIAS iref pd vbp vbpc vbn vbnc vhold vdd vss tia_bias
+XCS   in xo vbp vbpc vbnc vhold pd vdd vss tia_cs
+XSF   xo fbs vbn vdd vss tia_sf
+XRF   in fb vctrl vss tia_rf
+XREP  vctrl vctrl vbp vbn pd vdd vss tia_replica
+XBUF  fb out vbp vbpc vdd vss tia_buf
+.ends tia_channel_lb
+Vdd vdd 0 {vdd}
+Vel el 0 0
+Iel el in dc 0
+Cel in el 150f
+Cpad in 0 350f
+Iref 0 iref dc 20u
+Rsrc iref 0 10meg
+Csrc iref 0 1p
+Vpd pds 0 0
+Rpd pds pd 1k
+X1 in out iref pd vdd 0 fb fbs tia_channel_lb
+Cload out 0 2p
+Vi fb fbs dc 0 ac {vac}
+Ii 0 fb dc 0 ac {iac}
+.option reltol=1e-4
+.control
+ac dec 20 1k 1g
+let tv = -v(fbs)/v(fb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 1k 1g
+let id = -i(Vi)
+let ti = -id/(1 + id)
+let T = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+wrdata tia_loop.dat T
+.endc
+.end

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Wake time: from power-down released to the 15 MHz output staying within 1 dB of final.
+
+Input $SIGNOFF_DIR/wake.dat (default folder: the current one; option --file), ngspice
+`wrdata wake.dat v(out) v(pd)`: columns `time vout time vpd` (also `time vout vpd`).
+
+  release   the first falling crossing of v(pd) through half its high level (the highest
+            v(pd) in the record) after v(pd) has been above it; linear interpolation
+  cycles    whole periods of f0 (--f0, default 15 MHz) from the release to the end of the
+            record; the amplitude of a cycle is the peak-to-peak of v(out) in it (samples in
+            the cycle and the interpolated values at its two ends)
+  final     the mean amplitude of the last 10 cycles (at least 30 cycles are needed)
+  settle_us end of the last cycle whose amplitude is outside +-1 dB of final, less the
+            release time; when none is outside, the end of the first cycle
+
+Prints settle_us, release_us (the release time) and final_pp_mv (the final amplitude).
+Exits non-zero with a message on stderr on a missing, empty or garbled input, when v(pd)
+never falls from high, with fewer than 30 cycles after release, fewer than 16 samples in a
+cycle, a final amplitude below 1 mV, or no f0 tone in the last 10 cycles.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+try:
+    from . import common
+except ImportError:                      # run as a script
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import common
+
+MeasureError = common.MeasureError
+MIN_CYCLES = 30
+FINAL_CYCLES = 10
+MIN_SAMPLES = 16          # per cycle, for a peak-to-peak good to a few tenths of a dB
+MIN_FINAL_V = 1e-3
+
+
+def release_time(t, vpd, path):
+    """First falling crossing of half the high level of v(pd), after it has been high."""
+    high = float(np.max(vpd))
+    if high <= 0:
+        raise MeasureError(f"{path}: v(pd) is never high (max {high:.3g} V)")
+    half = 0.5 * high
+    above = vpd >= half
+    was_high = np.maximum.accumulate(above)
+    for i in range(1, len(t)):
+        if was_high[i - 1] and above[i - 1] and not above[i]:
+            f = (vpd[i - 1] - half) / (vpd[i - 1] - vpd[i])
+            return t[i - 1] + f * (t[i] - t[i - 1])
+    raise MeasureError(f"{path}: v(pd) never falls through {half:.3g} V (half its high "
+                       f"level) after being high: no release")
+
+
+def cycle_amplitudes(t, v, t_r, f0, path):
+    """Peak-to-peak of v in each whole period after t_r; also the fewest samples in one."""
+    period = 1.0 / f0
+    n = int(math.floor((t[-1] - t_r) / period * (1 + 1e-12)))
+    amps, fewest = [], None
+    for k in range(n):
+        a, b = t_r + k * period, t_r + (k + 1) * period
+        inside = (t > a) & (t < b)
+        vals = np.concatenate((v[inside], np.interp([a, b], t, v)))
+        amps.append(float(np.max(vals) - np.min(vals)))
+        cnt = int(np.count_nonzero(inside))
+        fewest = cnt if fewest is None else min(fewest, cnt)
+    return np.array(amps), fewest
+
+
+def measure(sigdir=None, f0=15e6, fname="wake.dat"):
+    """{'settle_us', 'release_us', 'final_pp_mv'}; raises MeasureError with the reason."""
+    if f0 <= 0:
+        raise MeasureError(f"bad option: f0 = {f0:g} Hz")
+    path = os.path.join(common.signoff_dir(sigdir), fname)
+    t, (v, vpd) = common.read_wrdata(path, 2)
+    t_r = release_time(t, vpd, path)
+    amps, fewest = cycle_amplitudes(t, v, t_r, f0, path)
+    if len(amps) < MIN_CYCLES:
+        raise MeasureError(f"{path}: {len(amps)} whole cycles of {f0 / 1e6:g} MHz after the "
+                           f"release at {t_r * 1e6:.4g} us, need at least {MIN_CYCLES}")
+    if fewest < MIN_SAMPLES:
+        raise MeasureError(f"{path}: a cycle holds only {fewest} samples, need "
+                           f"{MIN_SAMPLES} (lower the bench's maximum time step)")
+    final = float(np.mean(amps[-FINAL_CYCLES:]))
+    if final < MIN_FINAL_V:
+        raise MeasureError(f"{path}: final amplitude {final * 1e3:.3g} mV pp is below 1 mV: "
+                           f"no signal")
+    h, rms = common.tone_amplitudes(t, v, f0, FINAL_CYCLES, label=f"{path}: ")
+    if not common.tone_seen(h, rms):
+        raise MeasureError(f"{path}: no {f0 / 1e6:g} MHz tone in the last {FINAL_CYCLES} "
+                           f"cycles (fundamental {h[0]:.3g} V peak, ac rms {rms:.3g} V)")
+    with np.errstate(divide="ignore"):
+        dev = 20 * np.log10(np.maximum(amps, 1e-300) / final)
+    outside = np.nonzero(np.abs(dev) > 1.0)[0]
+    last = int(outside[-1]) if len(outside) else 0
+    settle = (last + 1) / f0
+    return {"settle_us": settle * 1e6, "release_us": t_r * 1e6, "final_pp_mv": final * 1e3}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="wake time after power-down release")
+    ap.add_argument("--f0", type=float, default=15e6, help="tone frequency, Hz")
+    ap.add_argument("--file", default="wake.dat", help="input file name in the folder")
+    ap.add_argument("--dir", default=None, help="input folder (default $SIGNOFF_DIR or .)")
+    a = ap.parse_args(argv)
+    try:
+        values = measure(a.dir, a.f0, a.file)
+    except MeasureError as e:
+        print(f"wake: error: {e}", file=sys.stderr)
+        return 1
+    common.emit(values)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
