@@ -10,8 +10,9 @@ Vel el 0 0
 Iel el in dc 0 sin(0 100n 15meg 25u)
 Cel in el 150f
 Cpad in 0 350f
-* 20 uA reference from the bench: a real source (10 Mohm, 1 pF output impedance)
-Iref 0 iref dc 20u
+* 20 uA reference from the bench: a real source (10 Mohm, 1 pF output impedance), powered
+* from the same rail, so it ramps up with the supply
+Iref 0 iref PWL(0 0 10u 20u)
 Rsrc iref 0 10meg
 Csrc iref 0 1p
 * pd from 1.2 V logic through 1 kohm with 2 ns edges: held low (active) here

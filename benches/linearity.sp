@@ -1,5 +1,5 @@
 linearity: 15 MHz tone at the element, amplitude stepped; fundamental by Fourier (post script)
-* Each step starts from the operating point and runs 3 us (45 cycles); measure/linearity.py
+* Each step starts from the operating point and runs 2 us (30 cycles); measure/linearity.py
 * takes the last 20 cycles of each, finds the first 1 dB move of the gain in either direction
 * (the triode device can expand before it clips) and the THD at 200 nA pp.
 .include circuits/tia_channel.spice
@@ -19,15 +19,15 @@ Cload out 0 2p
 .option reltol=1e-4 method=gear
 .save v(out)
 .control
-compose av values 20 100 200 300 400 500 600 800 1000 1200 1500 2000 2500 3000
-echo "* index amplitude_pp_nA" > lin_amps.txt
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+compose av values 20 200 400 600 800 1000 1300 1700 2200
+echo "# index amplitude_pp_nA" > lin_amps.txt
+foreach k 0 1 2 3 4 5 6 7 8
   let ampv = const.av[$k]*1e-9
   let apn = const.av[$k]
   alterparam amp = $&ampv
   reset
-  tran 0.25n 3u 0 0.5n
-  wrdata lin_$k.dat v(out)
+  tran 0.5n 2u 0 0.5n
+  wrdata lin_{$k}.dat v(out)
   echo "$k $&apn" >> lin_amps.txt
   destroy all
 end

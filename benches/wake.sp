@@ -9,7 +9,8 @@ Vel el 0 0
 Iel el in dc 0 sin(0 100n 15meg 0)
 Cel in el 150f
 Cpad in 0 350f
-Iref 0 iref dc 20u
+* 20 uA reference from the bench (10 Mohm, 1 pF output impedance), ramped with the supply
+Iref 0 iref PWL(0 0 10u 20u)
 Rsrc iref 0 10meg
 Csrc iref 0 1p
 Vpd pds 0 PWL(0 {vlogic} 30u {vlogic} 30.002u 0)

@@ -15,21 +15,37 @@
 * The OTA forces a = ar: I (R_A + R_B) = I Rref, so RF = K Rref / 2 = 1.00 Mohm. Chain A works
 * at V_DS = +0.1 V and chain B at -0.1 V about m, so the triode law's quadratic terms cancel
 * in the sum (chord error second order); both sit at RF's source potential (m = in).
-* Loop gain: d(a - ar)/d vctrl = -I (R_A + R_B) / V_ov, about -0.2, times the OTA's gm / (s C):
-* gm of the pair at 20 uA each and C = 9 pF (plus RF's gate network) give a UGF of 0.36 MHz
-* at tt (0.23 to 0.51 MHz over the corners), phase margin 94 to 103 deg.
+* Loop gain: d(a - ar)/d vctrl = -I (R_A + R_B) / V_ov, about -0.25, times the OTA's gm / (s C):
+* the pair at 80 uA each and C = 9.3 pF (plus RF's gate network) give a UGF of 1.05 MHz at tt
+* (0.57 to 1.42 MHz over the corners), phase margin 78 to 116 deg. The UGF is three times the
+* first cut's (pair at 20 uA): the wake is a linear settling from the start, so its time is a
+* few 1/(2 pi UGF); RF's own gate lags vctrl through its 0.5 MHz feed (tia_rf) on top.
 * Power-down: vbp rises to vdd and vbn falls to vss (bias block), so every source and sink of
-* the block stops. pd closes two small paths: a sink of about 0.1 uA on the OTA mirror's diode
-* side, so the output PMOS sources the same into vo (= vctrl), and a clamp from vctrl to vss that
-* is a weak copy of in + V_T + V_ov: a long hv NMOS diode (RF's device type, body at vss) on an
-* hv diode. FIRST CUT: the held level is 0.26 V low to 0.57 V high of the active value over
-* the corners, and the hold current (0.1 to 0.37 uA) cannot charge the filter capacitor soon
-* after a supply ramp; see the block's notes.
+* the block stops. vctrl is then held by a clamp to vss, a copy of RF's turn-on point: an hv
+* NMOS diode (RF's device type, body at vss, 67 x RF's W/L) on an hv diode that copies in,
+* i.e. in + V_T of RF. The OTA's output PMOS sources the hold current (a few tenths of a uA at
+* most; the whole channel draws 0.07 to 0.56 uA in pd) into it: pd switches a long sink (gate
+* vctrl, 0.3u/60u) onto the mirror's diode side. vctrl after 20 to 40 us of pd: 1.07 to 1.55 V
+* over the corners (the clamp approaches its level slowly from above, near weak inversion, and
+* the hold current from below). RF, at that gate, carries about 1/67 of the clamp current (W/L
+* ratio); its far end fb sits near vdd - V_GS in pd, so a gate near the active level would
+* let 2 to 8 uA through it (see the notes). The wake moves vctrl by 0.8 to 1.45 V. The filter
+* capacitor is split, 1/3 to vdd and 2/3 to vss, so vctrl follows a supply ramp at vdd/3
+* (1.0 to 1.2 V), near the held level, without waiting for the hold current. In pd, pd also
+* ties the nodes under the PMOS sources (m, nc, sa, sar) to the clamp's in copy (about
+* 0.55 V), so no hv PMOS sees more than vdd - 0.3 V across its terminals.
 .subckt tia_replica vctrl vo vbp vbn pd vdd vss
 *
 * --- input copy: V_GS of the TIA's lv input device at its current density (20 uA/um) ---
 XPI m vbp vdd vdd sg13_hv_pmos w=4u l=1u
-XMI m m vss vss sg13_lv_nmos w=1u l=0.13u
+XMI m m mi vss sg13_lv_nmos w=1u l=0.13u
+* switch under the copy (gate vbn: on at about 1 V in active, off in pd so that m can be held
+* at the clamp's in copy): lv, 20 um wide, about 40 ohm: 0.8 mV at 20 uA, 0.1 % of RF
+XMIS mi vbn vss vss sg13_lv_nmos w=20u l=0.13u ng=2
+* entering pd, vbn falls at once but vbp relaxes over about 2 us, so XPI still pushes 20 uA
+* into m with XMIS open: this hv diode takes it at about 0.9 V (lv gate limit 1.32 V); in
+* active, at m = 0.55 V, it leaks under 0.2 % of the copy's current
+XDM m m vss vss sg13_hv_nmos w=2u l=1u
 *
 * --- replica currents: three matched hv PMOS sources of I = 0.4 uA (W/L 1/10, 10 um2 each);
 *     the third feeds an NMOS diode whose two equal copies sink 2I at b, so the sink equals
@@ -132,50 +148,51 @@ XPSR sar vbp vdd vdd sg13_hv_pmos w=1u l=1u
 XPFA vss a  sa  sa  sg13_hv_pmos w=4u l=1u
 XPFR vss ar sar sar sg13_hv_pmos w=4u l=1u
 *
-* --- OTA: NMOS pair (40 um2 each for offset, design review L1), PMOS mirror load, 40 uA tail
-*     (2 units; slews 9 pF at 4 V/us for the wake; the load is wide for a low V_DSAT, so vo
-*     reaches vdd - 0.2 V at ss_hot).
+* --- OTA: NMOS pair (40 um2 each for offset, design review L1), PMOS mirror load, 160 uA tail
+*     (8 units: gm and UGF three times the first cut's 40 uA, slews 9 pF at 17 V/us for the
+*     wake; the load is 4 times wider with the current, so its V_DSAT stays low and vo still
+*     reaches vctrl = 2.53 V at ss_hot with vdd = 3.0 V).
 *     a drives the diode side, so vo moves with a: vctrl up -> replica down -> a down -> vo down
 XNA da sa  tail vss sg13_hv_nmos w=10u l=4u
 XNR vo sar tail vss sg13_hv_nmos w=10u l=4u
-XNT tail vbn vss vss sg13_hv_nmos w=4u l=1u
-XPLA da da vdd vdd sg13_hv_pmos w=20u l=2u ng=2
-XPLR vo da vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+XNT tail vbn vss vss sg13_hv_nmos w=16u l=1u ng=2
+XPLA da da vdd vdd sg13_hv_pmos w=80u l=2u ng=8
+XPLR vo da vdd vdd sg13_hv_pmos w=80u l=2u ng=8
 *
-* --- vctrl filter: the loop's dominant pole; 9 pF keeps vctrl's noise at 10 MHz under 15 nV/rtHz
-XCF vctrl vss cap_cmim w=77u l=77u
+* --- vctrl filter: the loop's dominant pole, 9.3 pF in all (the first cut's area); 1/3 to vdd
+*     and 2/3 to vss, so that vctrl rises with a supply ramp to vdd/3 (near the held level).
+*     Above the UGF vdd reaches vctrl at 1/3, and RF's gate feed (0.5 MHz) cuts that again
+XCFT vctrl vdd cap_cmim w=45.6u l=45.6u
+XCFB vctrl vss cap_cmim w=62.1u l=62.1u
 *
-* --- power-down hold: pd sink on the mirror's diode side (about 0.1 uA; the output PMOS
-*     repeats it into vo) and the clamp vctrl -> long hv NMOS diode -> switch -> input copy
-XH1 da pd h1 vss sg13_hv_nmos w=0.3u l=10u
-XH2 h1 pd h2 vss sg13_hv_nmos w=0.3u l=10u
-XH3 h2 pd h3 vss sg13_hv_nmos w=0.3u l=10u
-XH4 h3 pd h4 vss sg13_hv_nmos w=0.3u l=10u
-XH5 h4 pd vss vss sg13_hv_nmos w=0.3u l=10u
-XK1 vctrl vctrl k1 vss sg13_hv_nmos w=0.3u l=10u
-XK2 k1 vctrl k2 vss sg13_hv_nmos w=0.3u l=10u
-XK3 k2 vctrl k3 vss sg13_hv_nmos w=0.3u l=10u
-XK4 k3 vctrl k4 vss sg13_hv_nmos w=0.3u l=10u
-XK5 k4 vctrl k5 vss sg13_hv_nmos w=0.3u l=10u
-XK6 k5 vctrl k6 vss sg13_hv_nmos w=0.3u l=10u
-XK7 k6 vctrl k7 vss sg13_hv_nmos w=0.3u l=10u
-XK8 k7 vctrl k8 vss sg13_hv_nmos w=0.3u l=10u
-XK9 k8 vctrl k9 vss sg13_hv_nmos w=0.3u l=10u
-XK10 k9 vctrl k10 vss sg13_hv_nmos w=0.3u l=10u
-XK11 k10 vctrl k11 vss sg13_hv_nmos w=0.3u l=10u
-XK12 k11 vctrl k12 vss sg13_hv_nmos w=0.3u l=10u
-XK13 k12 vctrl k13 vss sg13_hv_nmos w=0.3u l=10u
-XK14 k13 vctrl k14 vss sg13_hv_nmos w=0.3u l=10u
-XK15 k14 vctrl k15 vss sg13_hv_nmos w=0.3u l=10u
-XK16 k15 vctrl k16 vss sg13_hv_nmos w=0.3u l=10u
-XK17 k16 vctrl k17 vss sg13_hv_nmos w=0.3u l=10u
-XK18 k17 vctrl k18 vss sg13_hv_nmos w=0.3u l=10u
-XK19 k18 vctrl k19 vss sg13_hv_nmos w=0.3u l=10u
-XK20 k19 vctrl kb vss sg13_hv_nmos w=0.3u l=10u
+* --- power-down hold. Hold current: pd switch on top (a short device under da) over six long
+*     NMOS with their gates on vctrl, so the current does not follow the pd level and no long
+*     device switches with a floating node beside it (a stack of long pd-gated devices pumped
+*     its inner nodes to 5.8 V on a 2 ns pd edge, docs/failures.md). The mirror's output PMOS
+*     repeats the stack's current into vo = vctrl.
+*     Its rise with vctrl (V_ov about 0.4 V, square law) is far below the clamp's (two diodes
+*     near weak inversion), so the held point is stable.
+XH3 da pd h1 vss sg13_hv_nmos w=1u l=0.5u
+XH1 h1 vctrl h2 vss sg13_hv_nmos w=0.3u l=10u
+XH2 h2 vctrl h4 vss sg13_hv_nmos w=0.3u l=10u
+XH4 h4 vctrl h5 vss sg13_hv_nmos w=0.3u l=10u
+XH5 h5 vctrl h6 vss sg13_hv_nmos w=0.3u l=10u
+XH6 h6 vctrl h7 vss sg13_hv_nmos w=0.3u l=10u
+XH7 h7 vctrl vss vss sg13_hv_nmos w=0.3u l=10u
+* clamp: RF's device type at 67 x RF's W/L (RF: 0.3u/40u): with vctrl at kb + V_GS(XK) and
+* RF's source at in (about kb), RF carries about 1/67 of the clamp current in pd
+XK vctrl vctrl kb vss sg13_hv_nmos w=1u l=2u
 * in copy of the clamp (hv: its gate node floats up to vctrl - V_T in active)
 XKI kb kb kc vss sg13_hv_nmos w=1u l=1u
 * switch at the bottom: source at vss, so pd = 1.08 V turns it on at ss_cold
 XKS kc pd vss vss sg13_hv_nmos w=2u l=0.5u
+* pd ties the nodes under the PMOS sources to kb (about 0.55 V): otherwise m (XMI), nc (XNC),
+* sa and sar (the followers) fall to 0.05 to 0.3 V and the hv PMOS above them see 3.3 to
+* 3.6 V at vdd = 3.6 V; in active kb floats up to about 1.5 V and these switches are off
+XMHM m pd kb vss sg13_hv_nmos w=0.3u l=1u
+XMHN nc pd kb vss sg13_hv_nmos w=0.3u l=1u
+XMHA sa pd kb vss sg13_hv_nmos w=0.3u l=1u
+XMHR sar pd kb vss sg13_hv_nmos w=0.3u l=1u
 *
 * --- wire loads
 Cw_a a vss 5f $ wire load (est.)

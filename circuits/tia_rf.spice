@@ -8,9 +8,9 @@
 * line's transadmittance falls and lags, and a bridge capacitor of C_G/6 across it over-corrects
 * into a resonance (docs/failures.md). Instead the gate is driven at a fraction alpha of the fb
 * swing by a capacitive divider (Cbs from fb, Cbg to vss): alpha = 1/3 cancels the line's
-* first-order term; alpha about 0.42 keeps |Zt| flattest from 5 to 25 MHz and gives a small
-* phase lead inside the shunt loop. The same bootstrap cancels most of the triode law's
-* quadratic term, I = k (V_ov + alpha u - n u / 2) u, so linearity rises with it.
+* first-order term; alpha about 0.54 keeps |Z_F| flattest from 1 to 25 MHz (within +-5 % at
+* tt) and gives a small phase lead inside the shunt loop. The same bootstrap cancels much of
+* the triode law's quadratic term, I = k (V_ov + alpha u - n u / 2) u, so linearity rises.
 * The gate is fed its DC (vctrl from the replica loop) through Rg, which with the divider's
 * 1 pF sets a corner near 0.5 MHz: below it the gate is held, above it it follows fb.
 *
@@ -26,7 +26,9 @@ XMR5 n4  gi n5 b sg13_hv_nmos w=0.3u l=5u
 XMR6 n5  gi n6 b sg13_hv_nmos w=0.3u l=5u
 XMR7 n6  gi n7 b sg13_hv_nmos w=0.3u l=5u
 XMR8 n7  gi fb b sg13_hv_nmos w=0.3u l=5u
-* gate bootstrap divider: alpha = (Cbs + C_G/2) / (Cbs + Cbg + C_G) about 0.54, set for the flattest |Z_F| from 1 to 25 MHz with the 8-instance line (16 instances give the same within 1 %)
+* gate bootstrap divider: alpha = (Cbs + C_G/2) / (Cbs + Cbg + C_G) about 0.54, set by a sweep
+* for the flattest |Z_F| with this 8-instance line (16 instances give the same within 1 %);
+* cap_cmim ratios track, and C_G is only 5 % of the divider
 XCbs fb gi cap_cmim w=18.5u l=18.5u
 XCbg gi b  cap_cmim w=17u l=17u
 * DC feed of the gate: rhigh, 0.5 um x 110 um = 220 squares, about 300 kohm: corner about 0.5 MHz

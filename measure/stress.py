@@ -1,0 +1,495 @@
+#!/usr/bin/env python3
+"""Device stress: the largest voltage across every terminal pair of every kit MOS device.
+
+The architecture's rating rule: at vdd = 3.6 V, during the supply ramp, powered down and
+active, no sg13_hv_nmos/sg13_hv_pmos device may see more than 3.3 V and no sg13_lv_nmos/
+sg13_lv_pmos device more than 1.32 V between any two of its terminals (d-g, d-s, d-b, g-s,
+g-b, s-b). The sign-off tool does not check voltages across devices; this script does.
+
+Inputs
+  netlists  circuits/*.spice of the project (found from this script's folder) or --netlist:
+            the .subckt definitions, flattened from the deck's top-level instances
+  deck      benches/stress.sp (or --deck): its lines outside any .subckt are the top level
+            (the bench's X1 of tia_channel, ports in out iref pd vdd 0)
+  waveform  $SIGNOFF_DIR/stress.raw (folder: --dir, else $SIGNOFF_DIR, else the current one;
+            name: --file): an ngspice ASCII raw file (set filetype=ascii; write), real data
+
+Flattening follows ngspice's names: node n inside instance path x1.xbias is x1.xbias.n; a
+subcircuit port takes its parent's net; 0 and gnd (and .global nodes) keep their names; the
+ground is 0 V. A kit MOS is an X instance of one of the four models with four nodes d g s b.
+Other kit devices (resistors, capacitors, varactor, antenna diodes) are not rated by the rule
+and are skipped; R, C, L, V, I elements are skipped; any other model is an error.
+
+Windows (microseconds, closed intervals; a window may be a union): ramp 0-10, pd 10-20 and
+35-50, active 20-35. In each, the largest |V(a) - V(b)| of the piecewise-linear record:
+the samples inside and the interpolated values at the window's ends.
+
+Prints hv_max_v, lv_max_v (largest pair voltage over all windows, per class), hv_over and
+lv_over (devices above 3.3 V and 1.32 V by more than --tol-mv, default 1 mV: pd sits at
+1.32 V by design and the solver leaves microvolts on it), then, as plain lines without an '=' sign, the ten
+devices closest to or furthest over their rating, each with its worst pair, window and the
+signed extreme of V(a) - V(b). Exits non-zero with a message on stderr on a missing, empty or
+garbled file, a device whose terminal node is not in the record, an unknown model, a
+malformed instance, a window the record does not cover or that holds no sample, or a class
+with no device. It never prints a default.
+
+--save-list prints the deck's `.save` lines (every node of the flattened channel) and
+--update-deck rewrites them in the deck between its two marker lines; the record then holds
+the circuit's nodes and none of the kit's device-internal ones (about a tenth of the size).
+"""
+
+import argparse
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+try:
+    from . import common
+except ImportError:                      # run as a script
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import common
+
+MeasureError = common.MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MOS_CLASS = {"sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv",
+             "sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv"}
+LIMITS = {"hv": 3.3, "lv": 1.32}
+# kit devices that are not MOS: not rated by the rule, skipped
+NOT_RATED = {"rhigh", "rppd", "rsil", "cap_cmim", "cap_rfcmim", "sg13_hv_svaricap",
+             "dantenna", "dpantenna"}
+GROUND = {"0", "gnd"}
+PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
+DEFAULT_WINDOWS = {"ramp": "0:10", "pd": "10:20,35:50", "active": "20:35"}
+WINDOW_ORDER = ["ramp", "pd", "active"]
+SAVE_BEGIN = "* begin save list (written by measure/stress.py --update-deck)"
+SAVE_END = "* end save list"
+MAX_DEPTH = 20
+# a device counts as over when above its rating by more than this: pd sits at vlogic = 1.32 V
+# on purpose and the solver leaves microvolts on it
+TOL_V = 1e-3
+
+
+# ------------------------------------------------------------------ netlists
+def logical_lines(path):
+    """(line number, lower-case text) of a SPICE file: continuations joined, comments out."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing netlist file")
+    out = []
+    with open(path, errors="replace") as f:
+        for n, raw in enumerate(f, 1):
+            s = raw.rstrip("\n")
+            for mark in (" $", "\t$", " ;", "\t;"):          # inline comments
+                k = s.find(mark)
+                if k >= 0:
+                    s = s[:k]
+            s = s.strip()
+            if not s or s.startswith("*"):
+                continue
+            if s.startswith("+"):
+                if not out:
+                    raise MeasureError(f"{path}: line {n}: continuation with no line before")
+                out[-1] = (out[-1][0], out[-1][1] + " " + s[1:].strip())
+            else:
+                out.append((n, s))
+    lines, control = [], False
+    for n, s in out:                      # drop .control blocks and everything after .end
+        s = re.sub(r"\s*=\s*", "=", s.lower())
+        key = s.split()[0]
+        if key == ".end":
+            break
+        if key == ".control":
+            control = True
+        elif key == ".endc":
+            control = False
+        elif not control:
+            lines.append((n, s))
+    return lines
+
+
+def split_instance(toks, where):
+    """X line tokens -> (name, nodes, model); parameters (k=v, params:) dropped."""
+    body = []
+    for t in toks[1:]:
+        if "=" in t or t == "params:":
+            break
+        body.append(t)
+    if len(body) < 2:
+        raise MeasureError(f"{where}: garbled instance, no nodes or model: {' '.join(toks)}")
+    return toks[0], body[:-1], body[-1]
+
+
+def read_netlists(paths, deck):
+    """Subcircuit definitions of all files and the deck, and the deck's top-level lines.
+
+    Returns (subckts, top, globals): subckts maps name -> (ports, [(where, tokens)]).
+    """
+    subckts, top, glob_nodes = {}, [], set(GROUND)
+    files = [p for p in paths if os.path.realpath(p) != os.path.realpath(deck)] + [deck]
+    for path in files:
+        cur = None
+        for n, s in logical_lines(path):
+            where = f"{path}: line {n}"
+            toks = s.split()
+            key = toks[0]
+            if key == ".subckt":
+                if cur is not None:
+                    raise MeasureError(f"{where}: .subckt inside .subckt {cur[0]}")
+                if len(toks) < 2:
+                    raise MeasureError(f"{where}: garbled .subckt line")
+                ports = []
+                for t in toks[2:]:
+                    if "=" in t or t == "params:":
+                        break
+                    ports.append(t)
+                cur = (toks[1], ports, [])
+            elif key == ".ends":
+                if cur is None:
+                    raise MeasureError(f"{where}: .ends with no .subckt")
+                name, ports, body = cur
+                if name in subckts and (subckts[name][0] != ports or
+                                        [b[1] for b in subckts[name][1]] != [b[1] for b in body]):
+                    raise MeasureError(f"{where}: subcircuit {name} defined twice, differently")
+                subckts[name] = (ports, body)
+                cur = None
+            elif key == ".global":
+                glob_nodes.update(toks[1:])
+            elif key.startswith("."):
+                continue                                   # .include, .param, .option, ...
+            elif cur is not None:
+                cur[2].append((where, toks))
+            elif path == deck:
+                top.append((where, toks))
+        if cur is not None:
+            raise MeasureError(f"{path}: .subckt {cur[0]} has no .ends")
+    return subckts, top, glob_nodes
+
+
+def flatten(subckts, top, glob_nodes):
+    """(devices, nodes): devices as dicts {name, model, cls, d, g, s, b}; nodes: every net."""
+    devices, nodes = [], set()
+
+    def net(node, prefix, portmap):
+        if node in glob_nodes:
+            return node
+        if node in portmap:
+            return portmap[node]
+        return prefix + node
+
+    def walk(lines, prefix, portmap, depth):
+        if depth > MAX_DEPTH:
+            raise MeasureError(f"subcircuits nested deeper than {MAX_DEPTH} at {prefix}: "
+                               f"recursive definition?")
+        for where, toks in lines:
+            kind = toks[0][0]
+            if kind == "x":
+                name, conn, model = split_instance(toks, where)
+                path = prefix + name
+                flat = [net(c, prefix, portmap) for c in conn]
+                if model in MOS_CLASS:
+                    if len(conn) != 4:
+                        raise MeasureError(f"{where}: {name}: {model} needs 4 nodes (d g s b), "
+                                           f"has {len(conn)}")
+                    devices.append(dict(zip("dgsb", flat), name=path, model=model,
+                                        cls=MOS_CLASS[model], where=where))
+                    nodes.update(flat)
+                elif model in subckts:
+                    ports, body = subckts[model]
+                    if len(ports) != len(conn):
+                        raise MeasureError(f"{where}: {name}: {model} has {len(ports)} ports, "
+                                           f"the instance gives {len(conn)} nodes")
+                    walk(body, path + ".", dict(zip(ports, flat)), depth + 1)
+                elif model in NOT_RATED:
+                    nodes.update(flat)
+                else:
+                    raise MeasureError(f"{where}: {name}: unknown device model {model!r} "
+                                       f"(not a kit MOS, a known kit device or a subcircuit "
+                                       f"of the netlists)")
+            elif kind == "m":
+                raise MeasureError(f"{where}: {toks[0]}: a native MOS element; the check "
+                                   f"knows kit MOS only as X instances")
+            elif kind in "rcl":
+                if len(toks) < 3:
+                    raise MeasureError(f"{where}: garbled element: {' '.join(toks)}")
+                nodes.update(net(c, prefix, portmap) for c in toks[1:3])
+            # V, I and other elements carry no rated device
+
+    walk(top, "", {}, 0)
+    if not devices:
+        raise MeasureError("no kit MOS device found below the deck's top level")
+    return devices, nodes - glob_nodes
+
+
+# ------------------------------------------------------------------ waveform
+def read_raw_ascii(path):
+    """(names, data) of an ngspice ASCII raw file: names lower case without v(), data with
+    one column per variable, time first."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing input file")
+    with open(path, "rb") as f:
+        blob = f.read()
+    if not blob.strip():
+        raise MeasureError(f"{path}: empty input file")
+    if b"Binary:" in blob[:200000] and b"Values:" not in blob[:200000]:
+        raise MeasureError(f"{path}: a binary raw file; the bench must `set filetype=ascii`")
+    text = blob.decode("latin-1")
+    head, sep, values = text.partition("\nValues:")
+    if not sep:
+        raise MeasureError(f"{path}: garbled, no 'Values:' section (not an ASCII raw file)")
+    hl = head.splitlines()
+    info, k = {}, 0
+    while k < len(hl) and not hl[k].startswith("Variables:"):
+        if ":" in hl[k]:
+            a, b = hl[k].split(":", 1)
+            info[a.strip().lower()] = b.strip()
+        k += 1
+    if k == len(hl):
+        raise MeasureError(f"{path}: garbled, no 'Variables:' section")
+    if "complex" in info.get("flags", "real").lower():
+        raise MeasureError(f"{path}: complex data; need a transient (real) record")
+    try:
+        nvar = int(info["no. variables"])
+        npts = int(info["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: garbled header, no valid 'No. Variables'/'No. Points'")
+    names = []
+    for line in hl[k + 1:]:
+        t = line.split()
+        if not t:
+            continue
+        if len(t) < 3 or not t[0].isdigit() or int(t[0]) != len(names):
+            raise MeasureError(f"{path}: garbled variable line: {line.strip()[:60]!r}")
+        nm = t[1].lower()
+        m = re.fullmatch(r"v\((.*)\)", nm)
+        names.append(m.group(1) if m else nm)
+    if len(names) != nvar or nvar < 2:
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {nvar}")
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first variable is {names[0]!r}, need time (transient)")
+    toks = values.split()
+    if len(toks) != npts * (nvar + 1):
+        raise MeasureError(f"{path}: garbled or truncated, {len(toks)} values where "
+                           f"{npts} points of {nvar} variables need {npts * (nvar + 1)}")
+    try:
+        a = np.array(toks, dtype=float).reshape(npts, nvar + 1)
+    except ValueError:
+        bad = next(t for t in toks if not _is_float(t))
+        raise MeasureError(f"{path}: garbled, not numeric: {bad[:40]!r}")
+    if not np.array_equal(a[:, 0], np.arange(npts)):
+        raise MeasureError(f"{path}: garbled, point indices out of sequence")
+    data = a[:, 1:]
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: garbled, non-finite value in the record")
+    if npts < 2 or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: garbled, time column not rising")
+    return names, data
+
+
+def _is_float(t):
+    try:
+        float(t)
+        return True
+    except ValueError:
+        return False
+
+
+# ------------------------------------------------------------------ windows
+def parse_window(name, spec):
+    """'10:20,35:50' (microseconds) -> [(10e-6, 20e-6), (35e-6, 50e-6)]."""
+    out = []
+    try:
+        for part in spec.split(","):
+            a, b = part.split(":")
+            t0, t1 = float(a) * 1e-6, float(b) * 1e-6
+            if not t1 > t0:
+                raise ValueError
+            out.append((t0, t1))
+    except ValueError:
+        raise MeasureError(f"bad option: window {name} = {spec!r} (want t0:t1[,t0:t1] in us, "
+                           f"t1 > t0)")
+    return out
+
+
+def window_max(t, v, spans, name, path):
+    """Largest |v| of the piecewise-linear record over the union of spans; v is 2-D
+    (points x signals). Fails on a span outside the record or holding no sample."""
+    best = None
+    tol = 1e-9 * max(abs(t[-1]), 1e-12)
+    for t0, t1 in spans:
+        if t0 < t[0] - tol or t1 > t[-1] + tol:
+            raise MeasureError(f"{path}: window {name} ({t0 * 1e6:g} to {t1 * 1e6:g} us) is not "
+                               f"inside the record ({t[0] * 1e6:g} to {t[-1] * 1e6:g} us)")
+        inside = (t >= t0) & (t <= t1)
+        if not np.any(inside):
+            raise MeasureError(f"{path}: window {name} ({t0 * 1e6:g} to {t1 * 1e6:g} us) holds "
+                               f"no sample: empty window")
+        ends = np.array([[np.interp(te, t, v[:, j]) for j in range(v.shape[1])]
+                         for te in (t0, t1)])
+        m = np.max(np.abs(np.vstack((v[inside], ends))), axis=0)
+        best = m if best is None else np.maximum(best, m)
+    return best
+
+
+def window_extreme(t, y, spans):
+    """(value, time) of y's largest magnitude over the spans (samples inside and interpolated
+    ends), signed, for the report: which terminal of the pair is the higher one, and when."""
+    cand, when = [], []
+    for t0, t1 in spans:
+        inside = (t >= t0) & (t <= t1)
+        cand.extend(y[inside])
+        when.extend(t[inside])
+        cand.extend(np.interp([t0, t1], t, y))
+        when.extend([t0, t1])
+    k = int(np.argmax(np.abs(cand)))
+    return float(cand[k]), float(when[k])
+
+
+# ------------------------------------------------------------------ check
+def check(sigdir=None, fname="stress.raw", netlists=None, deck=None, windows=None,
+          tol=TOL_V):
+    """Per-device worst pair voltages. Returns (values, report lines, devices): each device a
+    dict with its nodes, worst value v, pair, window win, signed extreme and time, and per
+    window the (largest value, its pair)."""
+    netlists = netlists if netlists else sorted(glob.glob(os.path.join(ROOT, "circuits",
+                                                                       "*.spice")))
+    if not netlists:
+        raise MeasureError(f"no netlist: {os.path.join(ROOT, 'circuits')} holds no *.spice")
+    deck = deck or os.path.join(ROOT, "benches", "stress.sp")
+    specs = dict(DEFAULT_WINDOWS, **(windows or {}))
+    spans = {w: parse_window(w, specs[w]) for w in WINDOW_ORDER}
+
+    devices, _ = flatten(*read_netlists(netlists, deck))
+    path = os.path.join(common.signoff_dir(sigdir), fname)
+    names, data = read_raw_ascii(path)
+    col = {n: i for i, n in enumerate(names)}
+    missing = sorted({dev[p] for dev in devices for p in "dgsb"
+                      if dev[p] not in col and dev[p] not in GROUND})
+    if missing:
+        users = [dev["name"] for dev in devices if any(dev[p] in missing for p in "dgsb")]
+        raise MeasureError(f"{path}: {len(missing)} device terminal node(s) not in the record, "
+                           f"e.g. {', '.join(missing[:5])} (devices {', '.join(users[:3])}); "
+                           f"update the deck's save list: measure/stress.py --update-deck")
+
+    t = data[:, 0]
+    zero = np.zeros(len(t))
+
+    def volt(node):
+        return zero if node in GROUND else data[:, col[node]]
+
+    # per device, pair and window: the signed extreme of V(a) - V(b)
+    diffs = np.column_stack([volt(dev[a]) - volt(dev[b]) for dev in devices for a, b in PAIRS])
+    peak = {w: window_max(t, diffs, spans[w], w, path) for w in WINDOW_ORDER}
+    result = []
+    for i, dev in enumerate(devices):
+        best, per_window = None, {}
+        for w in WINDOW_ORDER:
+            wbest = None
+            for j, (a, b) in enumerate(PAIRS):
+                val = float(peak[w][6 * i + j])
+                if wbest is None or val > wbest[0]:
+                    wbest = (val, f"{a}-{b}")
+                if best is None or val > best[0]:
+                    best = (val, w, a, b, j)
+            per_window[w] = wbest
+        val, w, a, b, j = best
+        signed, when = window_extreme(t, diffs[:, 6 * i + j], spans[w])
+        result.append(dict(dev, v=val, win=w, pair=f"{a}-{b}", signed=signed, when=when,
+                           windows=per_window,
+                           ratio=val / LIMITS[dev["cls"]]))
+
+    values = {}
+    for c in ("hv", "lv"):
+        rs = [r for r in result if r["cls"] == c]
+        if not rs:
+            raise MeasureError(f"no sg13_{c} device in the netlists: {c}_max_v cannot be "
+                               f"taken")
+        values[f"{c}_max_v"] = max(r["v"] for r in rs)
+    for c in ("hv", "lv"):
+        values[f"{c}_over"] = sum(1 for r in result
+                                  if r["cls"] == c and r["v"] > LIMITS[c] + tol)
+
+    ranked = sorted(result, key=lambda r: (-r["ratio"], r["name"]))[:10]
+    lines = [f"worst devices (largest terminal-pair voltage against the rating; over means "
+             f"more than {tol * 1e3:g} mV above it):"]
+    for k, r in enumerate(ranked, 1):
+        a, b = r["pair"].split("-")
+        lines.append(f"  {k:2d}. {r['name']:<24s} {r['model']:<13s} {r['pair']}  "
+                     f"{r['win']:<6s} {r['v']:.4f} V  ({100 * r['ratio']:.1f} % of "
+                     f"{LIMITS[r['cls']]:g} V; v({a}) - v({b}) reaches {r['signed']:+.4f} V at "
+                     f"{r['when'] * 1e6:.4f} us; {a} {r[a]}, {b} {r[b]})")
+    return values, lines, result
+
+
+# ------------------------------------------------------------------ save list
+def save_lines(netlists=None, deck=None, width=95):
+    """`.save v(..)` lines for every node of the flattened circuit, sorted."""
+    netlists = netlists if netlists else sorted(glob.glob(os.path.join(ROOT, "circuits",
+                                                                       "*.spice")))
+    deck = deck or os.path.join(ROOT, "benches", "stress.sp")
+    _, nodes = flatten(*read_netlists(netlists, deck))
+    out, cur = [], ".save"
+    for n in sorted(nodes):
+        item = f" v({n})"
+        if len(cur) + len(item) > width:
+            out.append(cur)
+            cur = "+"
+        cur += item
+    out.append(cur)
+    return out
+
+
+def update_deck(deck, lines):
+    with open(deck) as f:
+        text = f.read().splitlines()
+    try:
+        i = text.index(SAVE_BEGIN)
+        j = text.index(SAVE_END, i)
+    except ValueError:
+        raise MeasureError(f"{deck}: no marker lines {SAVE_BEGIN!r} ... {SAVE_END!r}")
+    text[i + 1:j] = lines
+    with open(deck, "w") as f:
+        f.write("\n".join(text) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="terminal-pair voltages of every kit MOS device")
+    ap.add_argument("--dir", default=None, help="input folder (default $SIGNOFF_DIR or .)")
+    ap.add_argument("--file", default="stress.raw", help="ASCII raw file name in the folder")
+    ap.add_argument("--netlist", nargs="+", default=None,
+                    help="netlist files (default: circuits/*.spice of the project)")
+    ap.add_argument("--deck", default=None, help="bench deck (default benches/stress.sp)")
+    for w in WINDOW_ORDER:
+        ap.add_argument(f"--{w}", default=DEFAULT_WINDOWS[w],
+                        help=f"window {w}, t0:t1[,t0:t1] in us (default {DEFAULT_WINDOWS[w]})")
+    ap.add_argument("--tol-mv", type=float, default=TOL_V * 1e3,
+                    help="margin above a rating before a device counts as over, mV (default 1)")
+    ap.add_argument("--save-list", action="store_true", help="print the deck's .save lines")
+    ap.add_argument("--update-deck", action="store_true",
+                    help="rewrite the .save lines in the deck between its markers")
+    a = ap.parse_args(argv)
+    try:
+        if a.save_list or a.update_deck:
+            lines = save_lines(a.netlist, a.deck)
+            if a.update_deck:
+                update_deck(a.deck or os.path.join(ROOT, "benches", "stress.sp"), lines)
+            else:
+                print("\n".join(lines))
+            return 0
+        values, lines, _ = check(a.dir, a.file, a.netlist, a.deck,
+                              {w: getattr(a, w) for w in WINDOW_ORDER}, a.tol_mv * 1e-3)
+    except MeasureError as e:
+        print(f"stress: error: {e}", file=sys.stderr)
+        return 1
+    print(f"hv_max_v = {values['hv_max_v']:.4f}")
+    print(f"lv_max_v = {values['lv_max_v']:.4f}")
+    print(f"hv_over = {values['hv_over']}")
+    print(f"lv_over = {values['lv_over']}")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,297 @@
+"""Tests of measure/stress.py (device terminal-pair voltages) on records with known answers.
+
+Synthetic netlists and ngspice ASCII raw records are written at test time into pytest's tmp
+folder (uneven time steps, fixed seeds); tests/cases/stress_small.* is one real ngspice 45
+record with the deck that made it. Run: python3 -m pytest -q tests/test_stress.py
+"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import stress  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+US = 1e-6
+
+# one hv NMOS (XH) and one lv NMOS (XL) in a cell, a second hv device (XQ) for the ordering
+# tests, a resistor and a wire-load capacitor that are not rated
+CELL = """\
+* synthetic cell for tests/test_stress.py
+.subckt cell a c vdd vss
+XH a g1 s1 vss sg13_hv_nmos w=1u l=1u
++ ng=1
+XL vss c vss vss sg13_lv_nmos w=1u l=0.13u $ gate c, the rest at vss
+XQ q1 q2 q3 q4 sg13_hv_pmos w=1u l=1u
+XR1 a g1 vss rhigh w=0.5u l=10u
+Cw_a a vss 5f $ wire load (est.)
+.ends cell
+"""
+DECK = """\
+synthetic bench
+.include cell.spice
+Vdd vdd 0 3.6
+X1 a c vdd 0 cell
+.control
+tran 1n 50u
+.endc
+.end
+"""
+
+
+def uneven_time(t_end, step, seed):
+    rng = np.random.default_rng(seed)
+    dt = step * rng.uniform(0.5, 1.5, int(2 * t_end / step) + 10)
+    t = np.concatenate(([0.0], np.cumsum(dt)))
+    return np.append(t[t < t_end], t_end)
+
+
+def pulse(t, t_peak, height, width=0.4 * US):
+    """A triangle of the given height at t_peak, zero beyond +-width (sampled exactly)."""
+    return height * np.clip(1 - np.abs(t - t_peak) / width, 0, None)
+
+
+def write_raw(path, names, cols, title="synthetic"):
+    """ngspice ASCII raw layout: header, Variables:, Values: with `index\\tvalue` lines."""
+    npts = len(cols[0])
+    with open(path, "w") as f:
+        f.write(f"Title: {title}\nDate: today\nPlotname: Transient Analysis\nFlags: real\n")
+        f.write(f"No. Variables: {len(names)}\nNo. Points: {npts}\nVariables:\n")
+        for k, n in enumerate(names):
+            kind = "time" if k == 0 else "voltage"
+            f.write(f"\t{k}\t{n if k == 0 else f'v({n})'}\t{kind}\n")
+        f.write("Values:\n")
+        for i in range(npts):
+            f.write(f" {i}\t{cols[0][i]:.15e}\n")
+            for c in cols[1:]:
+                f.write(f"\t{c[i]:.15e}\n")
+
+
+def signals(t, swap=False, hi=3.1, lo=2.0):
+    """The known waveforms.
+
+    XH (d a, g x1.g1, s x1.s1, b 0): a = 1.0 V; s1 = 0.2 V; g1 has a 3.4 V triangle at 15 us
+    (pd window: g-b 3.4, g-s 3.2, d-g 2.4) and a 3.0 V one at 27 us (active: g-b 3.0) and
+    rises to 1.5 V in the ramp. XL (gate c): c is +0.8 V at 5 us (ramp) and -1.0 V at 25 us
+    (active): the worst is |-1.0| in the active window (a signed maximum would say 0.8 and
+    the ramp). XQ (d q1, g q2, s q3, b q4): g-b reaches `hi` at 30 us (active; the other pairs
+    0.5 V less or lower) and d-g reaches `lo` at 40 us (pd; d-b lo - 0.2, d-s lo - 0.3); with
+    swap the two values trade places, so the worst pair and window trade too.
+    """
+    if swap:
+        hi, lo = lo, hi
+    z = np.zeros_like(t)
+    p30, p40 = pulse(t, 30 * US, 1.0), pulse(t, 40 * US, 1.0)
+    g1 = (np.minimum(t / (10 * US), 1) * 1.5 * (t < 10 * US)
+          + pulse(t, 15 * US, 3.4) + pulse(t, 27 * US, 3.0))
+    c = pulse(t, 5 * US, 0.8) - pulse(t, 25 * US, 1.0)
+    return {"a": 1.0 + z, "x1.g1": g1, "x1.s1": 0.2 + z, "c": c,
+            "x1.q1": (hi - 0.5) * p30 + (lo + 1.0) * p40,
+            "x1.q2": hi * p30 + 1.0 * p40,
+            "x1.q3": (hi - 0.5) * p30 + 1.3 * p40,
+            "x1.q4": 1.2 * p40,
+            "vdd": 3.6 + z}
+
+
+def make_case(d, drop=None, seed=3, swap=False, order=None):
+    with open(os.path.join(d, "cell.spice"), "w") as f:
+        f.write(CELL)
+    with open(os.path.join(d, "deck.sp"), "w") as f:
+        f.write(DECK)
+    t = uneven_time(50 * US, 0.05 * US, seed)
+    # samples exactly on every triangle's peak, so the answers are exact
+    t = np.unique(np.concatenate((t, np.array([5, 15, 25, 27, 30, 40]) * US)))
+    sig = signals(t, swap)
+    names = order or list(sig)
+    names = [n for n in names if n != drop]
+    write_raw(os.path.join(d, "stress.raw"), ["time"] + names, [t] + [sig[n] for n in names])
+    return d
+
+
+def args(d):
+    return dict(sigdir=str(d), netlists=[os.path.join(str(d), "cell.spice")],
+                deck=os.path.join(str(d), "deck.sp"))
+
+
+def by_name(devs):
+    return {r["name"]: r for r in devs}
+
+
+def run_cli(d, *extra):
+    cmd = [sys.executable, os.path.join(ROOT, "measure", "stress.py"), "--netlist",
+           os.path.join(str(d), "cell.spice"), "--deck", os.path.join(str(d), "deck.sp"), *extra]
+    env = dict(os.environ, SIGNOFF_DIR=str(d))
+    p = subprocess.run(cmd, cwd=str(d), env=env, capture_output=True, text=True)
+    return p.returncode, p.stdout, p.stderr
+
+
+# ------------------------------------------------------------------ known answers
+def test_known_answer(tmp_path):
+    values, lines, devs = stress.check(**args(make_case(tmp_path)))
+    assert values["hv_max_v"] == pytest.approx(3.4, abs=1e-9)
+    assert values["lv_max_v"] == pytest.approx(1.0, abs=1e-9)
+    assert values["hv_over"] == 1                  # XH only (XQ's 3.1 V is under 3.3 V)
+    assert values["lv_over"] == 0
+    d = by_name(devs)
+    h = d["x1.xh"]
+    assert (h["pair"], h["win"]) == ("g-b", "pd")          # not g-s (3.2) nor d-g (2.4)
+    assert h["signed"] == pytest.approx(3.4, abs=1e-9)
+    assert h["when"] == pytest.approx(15 * US, abs=1e-12)
+    assert h["windows"]["pd"] == (pytest.approx(3.4, abs=1e-9), "g-b")
+    assert h["windows"]["active"] == (pytest.approx(3.0, abs=1e-9), "g-b")
+    assert h["windows"]["ramp"][0] == pytest.approx(1.5, abs=0.02)   # last sample before 10 us
+    lo = d["x1.xl"]
+    assert lo["win"] == "active" and lo["v"] == pytest.approx(1.0, abs=1e-9)
+    # worst pair d-g (first of the equal d-g, g-s, g-b): v(d) - v(g) = 0 - (-1.0) = +1.0
+    assert lo["pair"] == "d-g" and lo["signed"] == pytest.approx(1.0, abs=1e-9)
+    assert lo["windows"]["ramp"][0] == pytest.approx(0.8, abs=1e-9)
+    assert lo["windows"]["pd"][0] == pytest.approx(0.0, abs=1e-9)
+    assert {r["name"] for r in devs} == {"x1.xh", "x1.xl", "x1.xq"}   # resistor not rated
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_pair_in_both_orders(tmp_path, swap):
+    _, _, devs = stress.check(**args(make_case(tmp_path, swap=swap)))
+    q = by_name(devs)["x1.xq"]
+    if not swap:        # g-b 3.1 V (active) beats d-g 2.0 V (pd)
+        assert (q["pair"], q["win"]) == ("g-b", "active")
+    else:               # d-g 3.1 V (pd) beats g-b 2.0 V (active)
+        assert (q["pair"], q["win"]) == ("d-g", "pd")
+    assert q["v"] == pytest.approx(3.1, abs=1e-9)
+    # with XQ at 3.1 V, the device order in the report puts XH (3.4) first either way
+    rep = [ln.split()[1] for ln in stress.check(**args(tmp_path))[1][1:]]
+    assert rep[:2] == ["x1.xh", "x1.xq"]
+
+
+def test_hv_max_picks_larger_device_in_both_orders(tmp_path):
+    # raise XQ's g-b to 3.6 V, above XH's 3.4 V: the maximum and the report's first line
+    # must follow it whatever the order of the record's columns
+    d = make_case(tmp_path)
+    t = uneven_time(50 * US, 0.05 * US, 5)
+    t = np.unique(np.concatenate((t, np.array([5, 15, 25, 27, 30, 40]) * US)))
+    sig = signals(t, hi=3.6)
+    for order in (list(sig), list(reversed(list(sig)))):
+        write_raw(os.path.join(d, "stress.raw"), ["time"] + order, [t] + [sig[n] for n in order])
+        values, lines, _ = stress.check(**args(d))
+        assert values["hv_max_v"] == pytest.approx(3.6, abs=1e-9)
+        assert values["hv_over"] == 2
+        assert [ln.split()[1] for ln in lines[1:3]] == ["x1.xq", "x1.xh"]
+
+
+def test_window_options_move_the_answer(tmp_path):
+    d = make_case(tmp_path)
+    # pd window without the 15 us triangle: the hv maximum is the active 3.0 V one
+    values, _, devs = stress.check(**args(d), windows={"pd": "10:12,35:50"})
+    assert values["hv_max_v"] == pytest.approx(3.1, abs=1e-9)        # now XQ's g-b
+    assert by_name(devs)["x1.xh"]["v"] == pytest.approx(3.0, abs=1e-9)
+    assert values["hv_over"] == 0
+
+
+def test_cli_output(tmp_path):
+    rc, out, err = run_cli(make_case(tmp_path))
+    assert rc == 0, err
+    lines = out.splitlines()
+    kv = dict(ln.split(" = ") for ln in lines[:4])
+    assert list(kv) == ["hv_max_v", "lv_max_v", "hv_over", "lv_over"]
+    assert float(kv["hv_max_v"]) == pytest.approx(3.4, abs=1e-4)
+    assert float(kv["lv_max_v"]) == pytest.approx(1.0, abs=1e-4)
+    assert kv["hv_over"] == "1" and kv["lv_over"] == "0"
+    rest = lines[4:]
+    assert rest and all("=" not in ln for ln in rest)
+    assert "x1.xh" in rest[1] and "g-b" in rest[1] and " pd " in rest[1]
+
+
+def test_real_ngspice_record():
+    """tests/cases/stress_small: XM1 holds vdd (3.6 V) drain to bulk while off; XL1 1.2 V."""
+    deck = os.path.join(CASES, "stress_small.sp")
+    values, _, devs = stress.check(CASES, "stress_small.raw", [deck], deck,
+                                   {"ramp": "0:1", "pd": "1:2", "active": "2:3"})
+    d = by_name(devs)
+    assert values["hv_max_v"] == pytest.approx(3.6, abs=2e-3)
+    assert values["lv_max_v"] == pytest.approx(1.2, abs=1e-6)
+    assert (values["hv_over"], values["lv_over"]) == (1, 0)
+    assert d["x1.xm1"]["pair"] == "d-b"
+    # gate and bulk both at 0 V while off: d-g and d-b are equal, the first in order is kept
+    assert d["x1.xm1"]["windows"]["pd"] == (pytest.approx(3.6, abs=2e-3), "d-g")
+    assert d["x1.xm2"]["windows"]["active"] == (pytest.approx(1.2, abs=1e-6), "g-s")
+
+
+# ------------------------------------------------------------------ failures
+def fails(d, match, *extra):
+    rc, out, err = run_cli(d, *extra)
+    assert rc != 0
+    assert out == ""                     # never a value when the check cannot run
+    assert match in err, err
+
+
+def test_missing_node(tmp_path):
+    fails(make_case(tmp_path, drop="x1.s1"), "x1.s1")
+
+
+def test_garbled_line(tmp_path):
+    d = make_case(tmp_path)
+    p = os.path.join(d, "stress.raw")
+    lines = open(p).read().splitlines()
+    k = lines.index("Values:") + 40
+    lines[k] = "\t3.2e-0x"
+    open(p, "w").write("\n".join(lines) + "\n")
+    fails(d, "garbled")
+
+
+def test_truncated_file(tmp_path):
+    d = make_case(tmp_path)
+    p = os.path.join(d, "stress.raw")
+    text = open(p).read()
+    open(p, "w").write(text[: len(text) - 200])
+    fails(d, "truncated")
+
+
+def test_missing_file(tmp_path):
+    d = make_case(tmp_path)
+    os.remove(os.path.join(d, "stress.raw"))
+    fails(d, "missing input file")
+
+
+def test_missing_netlist(tmp_path):
+    d = make_case(tmp_path)
+    os.remove(os.path.join(d, "cell.spice"))
+    fails(d, "missing netlist file")
+
+
+def test_unknown_model(tmp_path):
+    d = make_case(tmp_path)
+    p = os.path.join(d, "cell.spice")
+    open(p, "w").write(CELL.replace("sg13_hv_pmos", "sg13_hv_pmos_x"))
+    fails(d, "unknown device model 'sg13_hv_pmos_x'")
+
+
+def test_mos_with_three_nodes(tmp_path):
+    d = make_case(tmp_path)
+    p = os.path.join(d, "cell.spice")
+    open(p, "w").write(CELL.replace("XQ q1 q2 q3 q4", "XQ q1 q2 q3"))
+    fails(d, "needs 4 nodes")
+
+
+def test_empty_window(tmp_path):
+    d = make_case(tmp_path)
+    fails(d, "empty window", "--active", "20.0001:20.0002")
+
+
+def test_window_outside_record(tmp_path):
+    fails(make_case(tmp_path), "not inside the record", "--pd", "10:20,35:60")
+
+
+def test_bench_saves_every_node():
+    """benches/stress.sp's save list covers every node of the project's circuits: after a
+    netlist change, run python3 measure/stress.py --update-deck."""
+    want = stress.save_lines()
+    text = open(os.path.join(ROOT, "benches", "stress.sp")).read().splitlines()
+    i = text.index(stress.SAVE_BEGIN)
+    j = text.index(stress.SAVE_END, i)
+    assert text[i + 1:j] == want

@@ -1,0 +1,71 @@
+# Design failures and their fixes
+
+Each entry: what failed, its cause, the fix. Runs named are schematic simulations in ngspice 45
+on the IHP SG13G2 kit (models 0.3.0) unless stated.
+
+## Feedback device (tia_rf)
+
+1. **A bridge capacitor of C_G/6 across RF made a resonance.** At the kit's minimum width
+   (0.3 um) the 40 um triode line has C_G = W L Cox, about 55 fF, not the plan's 12 to 25 fF;
+   w RF C_G is about 5 at 15 MHz, beyond the line's first-order region. With the gate at AC
+   ground the line alone lagged 55 deg at 15 MHz and |Z_F| rose to 1.35 of its DC value; an
+   8 fF bridge over-corrected into a peak of 2.3 Mohm near 20 MHz (4 x 10 um line, ideal
+   gate drive, tt). Fix: no bridge; the gate is driven at a fraction alpha of the fb swing by a
+   capacitive divider (cap_cmim from fb and to vss) and fed its DC through 300 kohm of rhigh.
+2. **The divider ratio taken from a 4-instance line was wrong for the 8-instance one.** alpha
+   = 0.42 (flat with 4 x 10 um lumps) left |Z_F| rising 19 % at 15 MHz with 8 x 5 um. Cause:
+   the coarse line misplaces the second-order term. Fix: alpha about 0.54 set by a sweep on the
+   8-instance line; 16 instances give the same |Z_F| within 1 %, so 8 is converged.
+
+## Core stage (tia_cs) and buffer (tia_buf)
+
+3. **Device widths 10 to 40 times too small.** The first netlists gave `w` per finger with
+   `ng` fingers; in this kit `w` is the total width. The input device ran at 240 uA/um with
+   V_GS about 1 V. Fix: `w` is the total everywhere (checked against the kit's model file).
+4. **The closed loop was overdamped, 12.5 MHz wide.** With RL = 3.4 kohm (the plan's A0 of
+   85) the loop gain crossed at 10 MHz. Cause: C_in is about 1 pF, not 0.8: the lv input
+   device adds 0.52 pF (its overlap capacitances are larger than its intrinsic Cgg), and the
+   source follower's body effect takes 18 % of the forward gain. Fix: input device 100 um
+   (0.13 um), RL raised to about 39 kohm (A0 about 280, now set by RL in parallel with the
+   cascodes), Cx of 0.6 pF to place the open-loop pole: 28 MHz at tt, peaking 0.6 dB.
+5. **The core's gain fell from 2 MHz in the channel but not with ideal biases.** Cause: xo's
+   swing reached the NMOS cascode gate line vbnc through the cascode's C_gd; the bias block
+   filters vbnc lightly, so the gate followed xo (local negative feedback). Fix: 2 pF of hv
+   gate oxide on vbnc and on vbpc inside tia_cs.
+6. **The output swing fed back into the PMOS gate line.** The buffer's current source had
+   its drain on `out`, so its C_gd coupled out into vbp and, through the core's 95-unit load,
+   into xo. Fix: the buffer's source is cascoded from vbpc.
+
+## Bias block (tia_bias)
+
+7. **NMOS mirrors 3.7 % low:** hv NMOS at L = 1 um lose 3.7 % from V_DS 1.04 V to 0.6 V.
+   Fix: diodes cascoded with the legs' gate.
+8. **N mirror 13 % high at ss_cold:** narrow cascodes left the diode at V_DS 0.33 V. Fix: all
+   NMOS cascodes at 2.5 uA/um, near weak inversion.
+9. **iref and vbn took 3.5 to 5.4 us to settle after the ramp at ss_cold:** the 10 nA always-on
+   stack could not charge its capacitor in a 10 us ramp. Fix: the capacitor split into a
+   divider in the stack's ratio, so vmid follows the ramp.
+10. **PMOS cascodes saw 3.6 V drain to well in power-down.** Fix: each in its own n-well tied
+    to its source.
+11. **NMOS drains at vdd in power-down.** Fix: a weak PMOS diode pull-up and subthreshold
+    sinks (gate at vhold) keep those nodes under 3.3 V.
+12. **The one-shot's high level reached 3.1 V.** Fix: 4u/1u clamp diodes: 2.6 to 2.9 V.
+
+## Replica loop (tia_replica)
+
+13. **A dummy gate as large as a whole chain (48 um2) on the reference node** made a doublet
+    near 0.1 to 0.5 MHz and a 1.5 us settling tail: chain B's feedthrough already reaches the
+    reference node through node b. Fix: 12 um2.
+14. **The power-down clamp's switch stayed off at ss_cold** (its source on the clamp's diode,
+    pd = 1.08 V): vctrl parked at 2.99 V. Fix: the switch at the bottom, source at vss.
+
+## Benches and scripts
+
+15. **The reference pin flew to 15.7 V at t = 0.** An ideal 20 uA source into an unpowered
+    channel. Fix: the bench's reference ramps with the supply, as a source powered from the
+    same rail does.
+16. **The linearity bench wrote one file named `lin_`.** ngspice read `$k.dat` as a variable
+    name. Fix: `lin_{$k}.dat`.
+17. **gm/ID tables gave fT four times too high.** With PSP through OSDI, `[cgg]` is the
+    intrinsic gate capacitance without overlaps (lv 10/0.13 um: 3.9 fF against 16.2 fF from
+    an AC run). Fix: Cgg = cgg + cgsol + cgdol, checked against an AC run in every table build.
