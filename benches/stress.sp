@@ -33,27 +33,24 @@ Cload out 0 2p
 + v(x1.xbias.n2c) v(x1.xbias.n2d) v(x1.xbias.n3c) v(x1.xbias.n4c) v(x1.xbias.n4m)
 + v(x1.xbias.nb1) v(x1.xbias.nb2) v(x1.xbias.ntc) v(x1.xbias.nxc) v(x1.xbias.q1) v(x1.xbias.qh)
 + v(x1.xbias.t) v(x1.xbias.vbn_r) v(x1.xbias.vbnc_r) v(x1.xbias.vbp_r) v(x1.xbias.vbpc_r)
-+ v(x1.xbias.vmid) v(x1.xbias.x) v(x1.xbuf.sb) v(x1.xcs.d1) v(x1.xcs.sp) v(x1.xo) v(x1.xrep.a)
-+ v(x1.xrep.ar) v(x1.xrep.b) v(x1.xrep.da) v(x1.xrep.h1) v(x1.xrep.h2) v(x1.xrep.h3)
-+ v(x1.xrep.h4) v(x1.xrep.k1) v(x1.xrep.k10) v(x1.xrep.k11) v(x1.xrep.k12) v(x1.xrep.k13)
-+ v(x1.xrep.k14) v(x1.xrep.k15) v(x1.xrep.k16) v(x1.xrep.k17) v(x1.xrep.k18) v(x1.xrep.k19)
-+ v(x1.xrep.k2) v(x1.xrep.k3) v(x1.xrep.k4) v(x1.xrep.k5) v(x1.xrep.k6) v(x1.xrep.k7)
-+ v(x1.xrep.k8) v(x1.xrep.k9) v(x1.xrep.kb) v(x1.xrep.kc) v(x1.xrep.m) v(x1.xrep.nc)
-+ v(x1.xrep.r0) v(x1.xrep.r1) v(x1.xrep.r2) v(x1.xrep.r3) v(x1.xrep.r4) v(x1.xrep.r5)
-+ v(x1.xrep.r6) v(x1.xrep.r7) v(x1.xrep.ra1_1) v(x1.xrep.ra1_2) v(x1.xrep.ra1_3)
-+ v(x1.xrep.ra1_4) v(x1.xrep.ra1_5) v(x1.xrep.ra1_6) v(x1.xrep.ra1_7) v(x1.xrep.ra2_1)
-+ v(x1.xrep.ra2_2) v(x1.xrep.ra2_3) v(x1.xrep.ra2_4) v(x1.xrep.ra2_5) v(x1.xrep.ra2_6)
-+ v(x1.xrep.ra2_7) v(x1.xrep.ra3_1) v(x1.xrep.ra3_2) v(x1.xrep.ra3_3) v(x1.xrep.ra3_4)
-+ v(x1.xrep.ra3_5) v(x1.xrep.ra3_6) v(x1.xrep.ra3_7) v(x1.xrep.ra4_1) v(x1.xrep.ra4_2)
-+ v(x1.xrep.ra4_3) v(x1.xrep.ra4_4) v(x1.xrep.ra4_5) v(x1.xrep.ra4_6) v(x1.xrep.ra4_7)
-+ v(x1.xrep.rb1_1) v(x1.xrep.rb1_2) v(x1.xrep.rb1_3) v(x1.xrep.rb1_4) v(x1.xrep.rb1_5)
-+ v(x1.xrep.rb1_6) v(x1.xrep.rb1_7) v(x1.xrep.rb2_1) v(x1.xrep.rb2_2) v(x1.xrep.rb2_3)
-+ v(x1.xrep.rb2_4) v(x1.xrep.rb2_5) v(x1.xrep.rb2_6) v(x1.xrep.rb2_7) v(x1.xrep.rb3_1)
-+ v(x1.xrep.rb3_2) v(x1.xrep.rb3_3) v(x1.xrep.rb3_4) v(x1.xrep.rb3_5) v(x1.xrep.rb3_6)
-+ v(x1.xrep.rb3_7) v(x1.xrep.rb4_1) v(x1.xrep.rb4_2) v(x1.xrep.rb4_3) v(x1.xrep.rb4_4)
-+ v(x1.xrep.rb4_5) v(x1.xrep.rb4_6) v(x1.xrep.rb4_7) v(x1.xrep.sa) v(x1.xrep.sar)
-+ v(x1.xrep.tail) v(x1.xrf.gi) v(x1.xrf.n1) v(x1.xrf.n2) v(x1.xrf.n3) v(x1.xrf.n4) v(x1.xrf.n5)
-+ v(x1.xrf.n6) v(x1.xrf.n7)
++ v(x1.xbias.vmid) v(x1.xbias.x) v(x1.xbuf.sb) v(x1.xcs.d1) v(x1.xcs.rlt) v(x1.xcs.sp)
++ v(x1.xcs.xc) v(x1.xo) v(x1.xrep.a) v(x1.xrep.ar) v(x1.xrep.b) v(x1.xrep.da) v(x1.xrep.h1)
++ v(x1.xrep.h2) v(x1.xrep.h4) v(x1.xrep.h5) v(x1.xrep.h6) v(x1.xrep.h7) v(x1.xrep.kb)
++ v(x1.xrep.kc) v(x1.xrep.m) v(x1.xrep.mi) v(x1.xrep.nc) v(x1.xrep.r0) v(x1.xrep.r1)
++ v(x1.xrep.r2) v(x1.xrep.r3) v(x1.xrep.r4) v(x1.xrep.r5) v(x1.xrep.r6) v(x1.xrep.r7)
++ v(x1.xrep.ra1_1) v(x1.xrep.ra1_2) v(x1.xrep.ra1_3) v(x1.xrep.ra1_4) v(x1.xrep.ra1_5)
++ v(x1.xrep.ra1_6) v(x1.xrep.ra1_7) v(x1.xrep.ra2_1) v(x1.xrep.ra2_2) v(x1.xrep.ra2_3)
++ v(x1.xrep.ra2_4) v(x1.xrep.ra2_5) v(x1.xrep.ra2_6) v(x1.xrep.ra2_7) v(x1.xrep.ra3_1)
++ v(x1.xrep.ra3_2) v(x1.xrep.ra3_3) v(x1.xrep.ra3_4) v(x1.xrep.ra3_5) v(x1.xrep.ra3_6)
++ v(x1.xrep.ra3_7) v(x1.xrep.ra4_1) v(x1.xrep.ra4_2) v(x1.xrep.ra4_3) v(x1.xrep.ra4_4)
++ v(x1.xrep.ra4_5) v(x1.xrep.ra4_6) v(x1.xrep.ra4_7) v(x1.xrep.rb1_1) v(x1.xrep.rb1_2)
++ v(x1.xrep.rb1_3) v(x1.xrep.rb1_4) v(x1.xrep.rb1_5) v(x1.xrep.rb1_6) v(x1.xrep.rb1_7)
++ v(x1.xrep.rb2_1) v(x1.xrep.rb2_2) v(x1.xrep.rb2_3) v(x1.xrep.rb2_4) v(x1.xrep.rb2_5)
++ v(x1.xrep.rb2_6) v(x1.xrep.rb2_7) v(x1.xrep.rb3_1) v(x1.xrep.rb3_2) v(x1.xrep.rb3_3)
++ v(x1.xrep.rb3_4) v(x1.xrep.rb3_5) v(x1.xrep.rb3_6) v(x1.xrep.rb3_7) v(x1.xrep.rb4_1)
++ v(x1.xrep.rb4_2) v(x1.xrep.rb4_3) v(x1.xrep.rb4_4) v(x1.xrep.rb4_5) v(x1.xrep.rb4_6)
++ v(x1.xrep.rb4_7) v(x1.xrep.sa) v(x1.xrep.sar) v(x1.xrep.tail) v(x1.xrf.gi) v(x1.xrf.n1)
++ v(x1.xrf.n2) v(x1.xrf.n3) v(x1.xrf.n4) v(x1.xrf.n5) v(x1.xrf.n6) v(x1.xrf.n7)
 * end save list
 .control
 * 20 ns largest step: the slow states (supply ramp, replica loop at 0.4 MHz) are resolved,

@@ -23,7 +23,10 @@ XMP1 sp vbp vdd vdd sg13_hv_pmos w=380u l=1u ng=38
 XMP2 xo vbpc sp vdd sg13_hv_pmos w=190u l=0.5u ng=19
 * gain-setting load: RL to vdd carries the other 0.5 mA of M1's current and sets
 * A0 = gm1 (RL || ro) about 85: rppd (+170 ppm/K, +-10 % over corners), 3.4 kohm
-XRL vdd xo vss rppd w=2u l=300u
+XRL rlt xo vss rppd w=2u l=300u
+* RL's switch: on from vbpc when active (about 1 kohm in series, counted in RL), off when the
+* bias lines relax in power-down, so xo is not pulled to vdd then
+XMRL rlt vbpc vdd vdd sg13_hv_pmos w=4u l=0.5u
 * pole-setting capacitance: with the devices' own, about 1.4 pF at xo (A0 w0 = gm1 / C_xo)
 XCX xo vss cap_cmim w=20u l=20u
 * local decoupling of the cascode gate lines: xo's swing reaches vbnc through the NMOS
@@ -31,6 +34,12 @@ XCX xo vss cap_cmim w=20u l=20u
 * fell from 2 MHz (docs/failures.md); about 2 pF of hv gate oxide at each gate, in inversion
 XMDN vss vbnc vss vss sg13_hv_nmos w=40u l=10u ng=4
 XMDP vdd vbpc vdd vdd sg13_hv_pmos w=40u l=10u ng=4
+* power-down clamp of xo at about one V_T above vss: the loop follower then stays off and fb
+* stays at in's held level (with xo at vdd, fb rose to 2.8 V and pushed current through RF into
+* the input hold, and several hv devices saw 3.5 V); one V_T keeps the PMOS cascode's
+* drain-to-well under 3.3 V
+XMXC xo xo xc vss sg13_hv_nmos w=1u l=1u
+XMXS xc pd vss vss sg13_hv_nmos w=1u l=0.5u
 * power-down hold of the input at about its active level (design review R7)
 XMH in pd vhold vss sg13_lv_nmos w=0.3u l=0.13u
 Cw_in in vss 10f $ wire load (est.)

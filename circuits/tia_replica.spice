@@ -142,11 +142,14 @@ XRP7 r6 r7 vss rppd w=0.5u l=114u
 XRP8 r7 b  vss rppd w=0.5u l=113u
 *
 * --- level shift (design review R4): matched hv PMOS followers, body to source (own n-well),
-*     lift a and ar by about 0.95 V so the NMOS pair keeps its tail in saturation at ss_cold
+*     lift a and ar by about 1.2 V so the NMOS pair keeps its tail in saturation at every corner
 XPSA sa  vbp vdd vdd sg13_hv_pmos w=1u l=1u
 XPSR sar vbp vdd vdd sg13_hv_pmos w=1u l=1u
-XPFA vss a  sa  sa  sg13_hv_pmos w=4u l=1u
-XPFR vss ar sar sar sg13_hv_pmos w=4u l=1u
+* 2u/4u (a quarter of the first cut's W/L): V_SG about 0.25 V larger, which lifts the pair's
+* common mode so the OTA tail stays saturated at every corner (at 4u/1u it was 60 mV into
+* triode at tt); 8 um2 each for matching
+XPFA vss a  sa  sa  sg13_hv_pmos w=2u l=4u
+XPFR vss ar sar sar sg13_hv_pmos w=2u l=4u
 *
 * --- OTA: NMOS pair (40 um2 each for offset, design review L1), PMOS mirror load, 160 uA tail
 *     (8 units: gm and UGF three times the first cut's 40 uA, slews 9 pF at 17 V/us for the

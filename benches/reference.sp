@@ -1,0 +1,52 @@
+reference: the replica loop's zero-TC reference string at 0 and 70 C, inside the channel
+* The string (rhigh in series with about 13.5 times as much rppd, in tia_replica) carries the
+* current of the matched source XPR from node ar to node b; R = (v(ar) - v(b)) / I(XPR), the
+* rhigh segment alone (v(ar) - v(r0)) / I. Operating points at 0, 27 and 70 C at the corner's
+* process and resistor corner. rref_tc_ppm is the string's mean coefficient from 0 to 70 C;
+* rhigh_tc_ppm that of its rhigh segment, which shows that ngspice applies the kit's
+* coefficients at all (about -2300 ppm/K expected).
+.include circuits/tia_channel.spice
+Vdd vdd 0 {vdd}
+Vel el 0 0
+Iel el in dc 0
+Cel in el 150f
+Cpad in 0 350f
+Iref 0 iref dc 20u
+Rsrc iref 0 10meg
+Csrc iref 0 1p
+Vpd pds 0 0
+Rpd pds pd 1k
+X1 in out iref pd vdd 0 tia_channel
+Cload out 0 2p
+.control
+option temp=0
+op
+let i0 = abs(@n.x1.xrep.xpr.nsg13_hv_pmos[ids])
+let r0 = (v(x1.xrep.ar) - v(x1.xrep.b))/i0
+let h0 = (v(x1.xrep.ar) - v(x1.xrep.r0))/i0
+set r0v = $&r0
+set h0v = $&h0
+option temp=27
+op
+let i27 = abs(@n.x1.xrep.xpr.nsg13_hv_pmos[ids])
+let r27 = (v(x1.xrep.ar) - v(x1.xrep.b))/i27
+let h27 = (v(x1.xrep.ar) - v(x1.xrep.r0))/i27
+set r27v = $&r27
+set h27v = $&h27
+option temp=70
+op
+let i70 = abs(@n.x1.xrep.xpr.nsg13_hv_pmos[ids])
+let r70 = (v(x1.xrep.ar) - v(x1.xrep.b))/i70
+let h70 = (v(x1.xrep.ar) - v(x1.xrep.r0))/i70
+set r70v = $&r70
+set h70v = $&h70
+let rk0 = $r0v/1e3
+let rk70 = $r70v/1e3
+let tc = ($r70v - $r0v)/($r27v*70)*1e6
+let htc = ($h70v - $h0v)/($h27v*70)*1e6
+echo "rref_0c_kohm = $&rk0"
+echo "rref_70c_kohm = $&rk70"
+echo "rref_tc_ppm = $&tc"
+echo "rhigh_tc_ppm = $&htc"
+.endc
+.end

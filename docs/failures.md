@@ -69,3 +69,30 @@ on the IHP SG13G2 kit (models 0.3.0) unless stated.
 17. **gm/ID tables gave fT four times too high.** With PSP through OSDI, `[cgg]` is the
     intrinsic gate capacitance without overlaps (lv 10/0.13 um: 3.9 fF against 16.2 fF from
     an AC run). Fix: Cgg = cgg + cgsol + cgdol, checked against an AC run in every table build.
+
+## Power-down, wake and ratings (second round)
+
+18. **Holding vctrl near its active level in power-down cost 1.8 uA (tt) to 8.3 uA (ff_hot).**
+    Cause: in power-down RL pulled xo to vdd, the loop follower lifted fb to about 2.8 V, and
+    RF (gate held high) conducted from fb into `in` and its hold. The first whole-channel run
+    showed it as 9.75 uA powered down at ff_hot (supply row, limit 5 uA). Fix: RL switched off
+    from vbpc in power-down and xo clamped one V_T above vss, so the follower is off and fb
+    stays at in's held level: 1.14 uA at ff_hot (supply bench, `signoff sim`, schematic). The
+    replica block meanwhile holds vctrl at RF's turn-on point (a diode copy of RF's device on
+    the input copy), 1.1 to 1.6 V, not near its active level.
+19. **The first hold's stack of long pd-gated devices pumped an inner node to 5.8 V** (7.2 V
+    in the stress bench at ff_hot) on a 2 ns pd edge: channel charge from floating inner nodes.
+    Fix: a short pd switch on top, the long constant-gate devices below.
+20. **Opening the input copy in power-down put 3.59 V on an lv device:** vbn falls at once
+    while vbp relaxes over about 2 us, so the copy's PMOS source still pushed 20 uA. Fix: an hv
+    diode on that node (0.9 V peak).
+21. **A 4 times larger OTA tail with the old 20u/2u load** left the load in triode at ss_hot and
+    vctrl 40 mV low (RF about +5 %). Fix: 80u/2u load.
+22. **The OTA tail sat 60 mV in triode at tt** (saturation bench, first run): the pair's
+    common mode, set by the level-shift followers, was too low for the 160 uA tail. A wider
+    pair (30u/4u) fixed it but tripled the loop's UGF and cut the phase margin to 44 deg at
+    ss_cold. Fix: the followers at a quarter of the W/L (2u/4u), which lifts the common mode by
+    about 0.25 V: tail margin 187 mV or more at every corner, PM 74 deg at ss_cold.
+23. **The stress record was 97 MB per run** (the kit's MOS models add about 1300 internal
+    nodes). Fix: an explicit save list of the channel's nodes, made from the netlists by
+    `measure/stress.py --update-deck` and guarded by a test.
