@@ -10,7 +10,8 @@ XMB1 sb vbp vdd vdd sg13_hv_pmos w=160u l=1u ng=16
 * vbp, and through the core's load into xo: the core's gain fell from 5 MHz, docs/failures.md);
 * its own n-well at its source, so its drain-to-well stays inside the rating when out is low
 XMB1C out vbpc sb sb sg13_hv_pmos w=160u l=1u ng=16
-* follower: gm about 6 mS at 0.8 mA: with 2 pF a pole near 480 MHz
+* follower: 0.8 mA in 40 um, 20 uA/um at L = 0.4 um: gm/ID about 3 (table, sg13_hv_pmos
+* L = 0.4 um: 6.2 uA/um at 5), gm about 2.4 mS: with 2 pF a pole near 190 MHz
 XMB2 vss fb out out sg13_hv_pmos w=40u l=0.4u ng=4
 Cw_out out vss 10f $ wire load (est.)
 .ends tia_buf

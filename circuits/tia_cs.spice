@@ -1,9 +1,11 @@
 * tia_cs: core stage of the shunt-feedback TIA: lv NMOS input under an hv NMOS cascode, hv
 * PMOS cascode current-source load, with its gain and open-loop pole set on purpose.
-* Two-pole design (architecture, design equations): Butterworth-like closed loop at
-* f_N about 24 MHz needs A0 w0 = wN^2 RF C_in (about 2.9 GHz x 2 pi for C_in = 0.8 pF) and
-* w0 about 1.4 wN: A0 about 85 at an open-loop pole near 33 MHz. A bare cascode would give
-* far more gain at a far lower pole and peak, so RL sets A0 = gm1 RL and Cx sets the pole.
+* Two-pole design (architecture, design equations): the closed loop's bandwidth needs
+* A0 w0 about wN^2 RF C_in and w0 about 1.4 wN. C_in came out near 1 pF, not 0.8 (the input
+* device's overlaps, docs/failures.md), and the loop follower passes 0.82: the plan's A0 of 85
+* gave only 12.5 MHz. RL (with the cascodes' own output resistance) sets A0 about 280, and Cx
+* with the devices' own capacitance sets the open-loop pole, sized by a sweep in the channel:
+* 28 MHz at tt with 0.7 dB of peaking, loop phase margin 68 deg.
 *
 * Ports: in (TIA input), xo (stage output, to the loop follower), vbp (filtered gate line of
 *        the PMOS sources, unit 4u/1u at 20 uA), vbpc (PMOS cascode gate), vbnc (NMOS cascode
@@ -12,22 +14,24 @@
 * DC (tt): in = V_GS(M1) about 0.55 V, M1 drain about 0.55 V, xo about 1.5 V (set by the loop:
 * fb = in, xo = fb + V_GS of the loop follower).
 .subckt tia_cs in xo vbp vbpc vbnc vhold pd vdd vss
-* input device: lv (thin oxide) for gm per capacitance (design review R8); 2.4 mA at
-* gm/ID about 10.7 (table: sg13_lv_nmos, L = 0.13 um, ID/W = 20 uA/um): gm1 about 25 mS,
-* which holds the input device's share of the noise near 70 fA/rtHz at C_in = 0.8 pF.
+* input device: lv (thin oxide) for gm per capacitance (design review R8); about 2.0 mA in
+* 100 um, 20 uA/um: gm/ID about 11 (gm/ID table, sg13_lv_nmos L = 0.13 um: 24.4 uA/um at 10,
+* 6.4 at 15; Cgg/W 1.6 fF/um): gm1 about 22 mS, its noise share about 69 fA/rtHz at 15 MHz.
 XM1 d1 in vss vss sg13_lv_nmos w=100u l=0.13u ng=10
-* hv cascode: keeps M1's drain at about its V_GS (lv rating); 30 uA/um at L = 0.5 um
+* hv cascode: keeps M1's drain at about its V_GS (lv rating); 25 uA/um at L = 0.5 um, gm/ID
+* about 5 (table: 19.8 uA/um at 5), so its source pole sits far above the loop's
 XMC xo vbnc d1 vss sg13_hv_nmos w=80u l=0.5u ng=8
-* PMOS load: 95 units of 4u/1u from vbp (1.9 mA); low gm/ID (about 5) for a small noise share
+* PMOS load: 95 units of 4u/1u from vbp (1.9 mA); 5 uA/um at L = 1 um, gm/ID about 3 (table,
+* sg13_hv_pmos L = 1 um: 2.2 uA/um at 5), a small gm for a small noise share (about 44 fA/rtHz)
 XMP1 sp vbp vdd vdd sg13_hv_pmos w=380u l=1u ng=38
 XMP2 xo vbpc sp vdd sg13_hv_pmos w=190u l=0.5u ng=19
-* gain-setting load: RL to vdd carries the other 0.5 mA of M1's current and sets
-* A0 = gm1 (RL || ro) about 85: rppd (+170 ppm/K, +-10 % over corners), 3.4 kohm
+* gain-setting load: RL to vdd (rppd, +170 ppm/K, +-10 % over corners), 150 squares, about
+* 39 kohm; it carries about 45 uA of M1's current; A0 = gm1 (RL || r_o of the cascodes)
 XRL rlt xo vss rppd w=2u l=300u
 * RL's switch: on from vbpc when active (about 1 kohm in series, counted in RL), off when the
 * bias lines relax in power-down, so xo is not pulled to vdd then
 XMRL rlt vbpc vdd vdd sg13_hv_pmos w=4u l=0.5u
-* pole-setting capacitance: with the devices' own, about 1.4 pF at xo (A0 w0 = gm1 / C_xo)
+* pole-setting capacitance: 0.6 pF of cap_cmim on top of the devices' own at xo
 XCX xo vss cap_cmim w=20u l=20u
 * local decoupling of the cascode gate lines: xo's swing reaches vbnc through the NMOS
 * cascode's C_gd and, with the bias block's light filter, the gate followed xo and the gain
