@@ -65,12 +65,14 @@ def read_entries(path):
 def device_totals(entries):
     """{device path: output noise V/rtHz} for the entries that are device totals."""
     names = [k for k in entries if k.startswith("onoise_") and k != "onoise_spectrum"]
+    known = set(names)
+    # a total is a name that another name extends by `_<part>`: collect every such prefix
+    parents = {o[:i] for o in names for i, c in enumerate(o) if c == "_" and o[:i] in known}
     totals = {}
-    for k in names:
-        if any(o.startswith(k + "_") for o in names):
-            dev = k[len("onoise_"):]
-            dev = dev.split(".", 1)[1] if "." in dev else dev   # drop the kind letter
-            totals[dev] = entries[k]
+    for k in (k for k in names if k in parents):      # in the file's order
+        dev = k[len("onoise_"):]
+        dev = dev.split(".", 1)[1] if "." in dev else dev   # drop the kind letter
+        totals[dev] = entries[k]
     return totals
 
 
