@@ -1,30 +1,42 @@
-# jolrange_tia: build, simulate, test and sign off the receive channel.
-#   make tables                    gm/ID tables of the kit's devices at tt (build/tables/)
-#   make sim BENCH=ac CORNER=tt    one bench at one corner, through `signoff sim`
-#   make test                      pytest of the measurement scripts and the table builder
-#   make signoff                   `signoff run` on every configuration in signoff/
-#   make check                     the project's test command: make test, then make signoff
-PYTHON ?= python3
-BENCH ?= ac
-CORNER ?= tt
-CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+# ------------------------------------------------------------------------------------------
+# Makefile: tables, layout, simulation, tests and sign-off
+# ------------------------------------------------------------------------------------------
+PYTHON        ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUT_VENV   ?= build/venv
+BENCH         ?= ac
+CORNER        ?= tt
+CONFIGS       := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 export OMP_NUM_THREADS := 1
 
-.PHONY: tables sim test signoff check clean
+.PHONY: tables layout sim test signoff check crossings clean
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/tables
 
-sim:
+# --- layout -------------------------------------------------------------------------------
+# gdstk in a venv over the Python that carries klayout.db, which makes the kit's PCells
+$(LAYOUT_VENV)/bin/python:
+	$(KLAYOUT_PYTHON) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_VENV)/bin/pip install -q gdstk
+
+layout: $(LAYOUT_VENV)/bin/python
+	$(LAYOUT_VENV)/bin/python layout/tia_core.py
+
+# --- simulation and sign-off --------------------------------------------------------------
+sim: layout
 	signoff sim signoff/tia.toml $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 check: test signoff
+
+crossings:
+	$(PYTHON) signoff/crossings.py
 
 clean:
 	rm -rf build

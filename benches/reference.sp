@@ -21,23 +21,23 @@ Cload out 0 2p
 .control
 option temp=0
 op
-let i0 = abs(@n.x1.xrep.xpr.nsg13_hv_pmos[ids])
-let r0 = (v(x1.xrep.ar) - v(x1.xrep.b))/i0
-let h0 = (v(x1.xrep.ar) - v(x1.xrep.r0))/i0
+let i0 = abs(@n.x1.xcore.xrep.xpr1.nsg13_hv_pmos[ids]) + abs(@n.x1.xcore.xrep.xpr2.nsg13_hv_pmos[ids])
+let r0 = (v(x1.xcore.xrep.ar) - v(x1.xcore.xrep.b))/i0
+let h0 = (v(x1.xcore.xrep.ar) - v(x1.xcore.xrep.r0))/i0
 set r0v = $&r0
 set h0v = $&h0
 option temp=27
 op
-let i27 = abs(@n.x1.xrep.xpr.nsg13_hv_pmos[ids])
-let r27 = (v(x1.xrep.ar) - v(x1.xrep.b))/i27
-let h27 = (v(x1.xrep.ar) - v(x1.xrep.r0))/i27
+let i27 = abs(@n.x1.xcore.xrep.xpr1.nsg13_hv_pmos[ids]) + abs(@n.x1.xcore.xrep.xpr2.nsg13_hv_pmos[ids])
+let r27 = (v(x1.xcore.xrep.ar) - v(x1.xcore.xrep.b))/i27
+let h27 = (v(x1.xcore.xrep.ar) - v(x1.xcore.xrep.r0))/i27
 set r27v = $&r27
 set h27v = $&h27
 option temp=70
 op
-let i70 = abs(@n.x1.xrep.xpr.nsg13_hv_pmos[ids])
-let r70 = (v(x1.xrep.ar) - v(x1.xrep.b))/i70
-let h70 = (v(x1.xrep.ar) - v(x1.xrep.r0))/i70
+let i70 = abs(@n.x1.xcore.xrep.xpr1.nsg13_hv_pmos[ids]) + abs(@n.x1.xcore.xrep.xpr2.nsg13_hv_pmos[ids])
+let r70 = (v(x1.xcore.xrep.ar) - v(x1.xcore.xrep.b))/i70
+let h70 = (v(x1.xcore.xrep.ar) - v(x1.xcore.xrep.r0))/i70
 set r70v = $&r70
 set h70v = $&h70
 let rk0 = $r0v/1e3

@@ -6,10 +6,8 @@ replica_loop: return ratio of the replica loop, broken at vctrl's driver (Middle
 .param vac=1 iac=0
 .subckt tia_channel_lr in out iref pd vdd vss vctrl vo
 XBIAS iref pd vbp vbpc vbn vbnc vhold vdd vss tia_bias
-XCS   in xo vbp vbpc vbnc vhold pd vdd vss tia_cs
-XSF   xo fb vbn vdd vss tia_sf
-XRF   in fb vctrl vss tia_rf
-XREP  vctrl vo vbp vbn pd vdd vss tia_replica
+XCORE in xo fb vctrl vo vbp vbpc vbn vbnc vhold pd vdd vss tia_core
+XSF   xo fb vbp vbn pd vdd vss tia_sf
 XBUF  fb out vbp vbpc vdd vss tia_buf
 .ends tia_channel_lr
 Vdd vdd 0 {vdd}

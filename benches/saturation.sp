@@ -18,23 +18,23 @@ X1 in out iref pd vdd 0 tia_channel
 Cload out 0 2p
 .control
 op
-let m_xna = (abs(@n.x1.xrep.xna.nsg13_hv_nmos[vds]) - abs(@n.x1.xrep.xna.nsg13_hv_nmos[vdss]))*1e3
+let m_xna = (abs(@n.x1.xcore.xrep.xna.nsg13_hv_nmos[vds]) - abs(@n.x1.xcore.xrep.xna.nsg13_hv_nmos[vdss]))*1e3
 echo "# margin xna $&m_xna mV"
-let m_xnr = (abs(@n.x1.xrep.xnr.nsg13_hv_nmos[vds]) - abs(@n.x1.xrep.xnr.nsg13_hv_nmos[vdss]))*1e3
+let m_xnr = (abs(@n.x1.xcore.xrep.xnr.nsg13_hv_nmos[vds]) - abs(@n.x1.xcore.xrep.xnr.nsg13_hv_nmos[vdss]))*1e3
 echo "# margin xnr $&m_xnr mV"
-let m_xnt = (abs(@n.x1.xrep.xnt.nsg13_hv_nmos[vds]) - abs(@n.x1.xrep.xnt.nsg13_hv_nmos[vdss]))*1e3
+let m_xnt = (abs(@n.x1.xcore.xrep.xnt.nsg13_hv_nmos[vds]) - abs(@n.x1.xcore.xrep.xnt.nsg13_hv_nmos[vdss]))*1e3
 echo "# margin xnt $&m_xnt mV"
-let m_xpla = (abs(@n.x1.xrep.xpla.nsg13_hv_pmos[vds]) - abs(@n.x1.xrep.xpla.nsg13_hv_pmos[vdss]))*1e3
+let m_xpla = (abs(@n.x1.xcore.xrep.xpla.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.xrep.xpla.nsg13_hv_pmos[vdss]))*1e3
 echo "# margin xpla $&m_xpla mV"
-let m_xplr = (abs(@n.x1.xrep.xplr.nsg13_hv_pmos[vds]) - abs(@n.x1.xrep.xplr.nsg13_hv_pmos[vdss]))*1e3
+let m_xplr = (abs(@n.x1.xcore.xrep.xplr.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.xrep.xplr.nsg13_hv_pmos[vdss]))*1e3
 echo "# margin xplr $&m_xplr mV"
-let m_xpfa = (abs(@n.x1.xrep.xpfa.nsg13_hv_pmos[vds]) - abs(@n.x1.xrep.xpfa.nsg13_hv_pmos[vdss]))*1e3
+let m_xpfa = (abs(@n.x1.xcore.xrep.xpfa.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.xrep.xpfa.nsg13_hv_pmos[vdss]))*1e3
 echo "# margin xpfa $&m_xpfa mV"
-let m_xpfr = (abs(@n.x1.xrep.xpfr.nsg13_hv_pmos[vds]) - abs(@n.x1.xrep.xpfr.nsg13_hv_pmos[vdss]))*1e3
+let m_xpfr = (abs(@n.x1.xcore.xrep.xpfr.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.xrep.xpfr.nsg13_hv_pmos[vdss]))*1e3
 echo "# margin xpfr $&m_xpfr mV"
-let m_xpsa = (abs(@n.x1.xrep.xpsa.nsg13_hv_pmos[vds]) - abs(@n.x1.xrep.xpsa.nsg13_hv_pmos[vdss]))*1e3
+let m_xpsa = (abs(@n.x1.xcore.xrep.xpsa.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.xrep.xpsa.nsg13_hv_pmos[vdss]))*1e3
 echo "# margin xpsa $&m_xpsa mV"
-let m_xpsr = (abs(@n.x1.xrep.xpsr.nsg13_hv_pmos[vds]) - abs(@n.x1.xrep.xpsr.nsg13_hv_pmos[vdss]))*1e3
+let m_xpsr = (abs(@n.x1.xcore.xrep.xpsr.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.xrep.xpsr.nsg13_hv_pmos[vdss]))*1e3
 echo "# margin xpsr $&m_xpsr mV"
 let mmin = m_xna
 if m_xnr < mmin

@@ -1,21 +1,17 @@
-stress: terminal-pair voltages of every device over a supply ramp, power-down and active spell
-* The project's rating check (architecture): at vdd = 3.6 V no sg13_hv device may see more
-* than 3.3 V and no sg13_lv device more than 1.32 V on any terminal pair, during the supply
-* ramp, powered down and active. Sequence: vdd ramps 0 to {vdd} in 10 us with pd HIGH (a
-* channel that powers up unselected); powered down to 20 us; pd falls at 20 us (active to
-* 35 us, long enough for the replica loop to settle); pd rises at 35 us and the block stays
-* down to 50 us, so the power-down state is seen both after the ramp and after an active
-* spell. pd edges 2 ns through 1 kohm, as the other benches. Every node voltage is written
-* to stress.raw (ASCII raw); measure/stress.py flattens the netlists and takes, per device,
-* the largest |V(a) - V(b)| over the six pairs in each window (ramp 0-10 us, pd 10-20 and
-* 35-50 us, active 20-35 us).
+stress: terminal-pair voltages over the supply ramp, power-down and an active spell
+* ------------------------------------------------------------------------------------------
+* stress.sp: device ratings over ramp, power-down and pd edges
+* ------------------------------------------------------------------------------------------
+* vdd ramps with pd already high (a channel that powers up unselected); the first operating
+* point, vdd at 0 with pd high, solves directly. pd falls at 20 us and rises at 35 us.
+* Windows for measure/stress.py: ramp 0-10 us, pd 10-20 and 35-50 us, active 20-35 us.
 .include circuits/tia_channel.spice
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vel el 0 0
 Iel el in dc 0
 Cel in el 150f
 Cpad in 0 350f
-* 20 uA reference from the bench (10 Mohm, 1 pF output impedance), ramped with the supply
+* --- sources ------------------------------------------------------------------------------
 Iref 0 iref PWL(0 0 10u 20u)
 Rsrc iref 0 10meg
 Csrc iref 0 1p
@@ -33,24 +29,34 @@ Cload out 0 2p
 + v(x1.xbias.n2c) v(x1.xbias.n2d) v(x1.xbias.n3c) v(x1.xbias.n4c) v(x1.xbias.n4m)
 + v(x1.xbias.nb1) v(x1.xbias.nb2) v(x1.xbias.ntc) v(x1.xbias.nxc) v(x1.xbias.q1) v(x1.xbias.qh)
 + v(x1.xbias.t) v(x1.xbias.vbn_r) v(x1.xbias.vbnc_r) v(x1.xbias.vbp_r) v(x1.xbias.vbpc_r)
-+ v(x1.xbias.vmid) v(x1.xbias.x) v(x1.xbuf.sb) v(x1.xcs.d1) v(x1.xcs.rlt) v(x1.xcs.sp)
-+ v(x1.xcs.xc) v(x1.xo) v(x1.xrep.a) v(x1.xrep.ar) v(x1.xrep.b) v(x1.xrep.da) v(x1.xrep.h1)
-+ v(x1.xrep.h2) v(x1.xrep.h4) v(x1.xrep.h5) v(x1.xrep.h6) v(x1.xrep.h7) v(x1.xrep.kb)
-+ v(x1.xrep.kc) v(x1.xrep.m) v(x1.xrep.mi) v(x1.xrep.nc) v(x1.xrep.r0) v(x1.xrep.r1)
-+ v(x1.xrep.r2) v(x1.xrep.r3) v(x1.xrep.r4) v(x1.xrep.r5) v(x1.xrep.r6) v(x1.xrep.r7)
-+ v(x1.xrep.ra1_1) v(x1.xrep.ra1_2) v(x1.xrep.ra1_3) v(x1.xrep.ra1_4) v(x1.xrep.ra1_5)
-+ v(x1.xrep.ra1_6) v(x1.xrep.ra1_7) v(x1.xrep.ra2_1) v(x1.xrep.ra2_2) v(x1.xrep.ra2_3)
-+ v(x1.xrep.ra2_4) v(x1.xrep.ra2_5) v(x1.xrep.ra2_6) v(x1.xrep.ra2_7) v(x1.xrep.ra3_1)
-+ v(x1.xrep.ra3_2) v(x1.xrep.ra3_3) v(x1.xrep.ra3_4) v(x1.xrep.ra3_5) v(x1.xrep.ra3_6)
-+ v(x1.xrep.ra3_7) v(x1.xrep.ra4_1) v(x1.xrep.ra4_2) v(x1.xrep.ra4_3) v(x1.xrep.ra4_4)
-+ v(x1.xrep.ra4_5) v(x1.xrep.ra4_6) v(x1.xrep.ra4_7) v(x1.xrep.rb1_1) v(x1.xrep.rb1_2)
-+ v(x1.xrep.rb1_3) v(x1.xrep.rb1_4) v(x1.xrep.rb1_5) v(x1.xrep.rb1_6) v(x1.xrep.rb1_7)
-+ v(x1.xrep.rb2_1) v(x1.xrep.rb2_2) v(x1.xrep.rb2_3) v(x1.xrep.rb2_4) v(x1.xrep.rb2_5)
-+ v(x1.xrep.rb2_6) v(x1.xrep.rb2_7) v(x1.xrep.rb3_1) v(x1.xrep.rb3_2) v(x1.xrep.rb3_3)
-+ v(x1.xrep.rb3_4) v(x1.xrep.rb3_5) v(x1.xrep.rb3_6) v(x1.xrep.rb3_7) v(x1.xrep.rb4_1)
-+ v(x1.xrep.rb4_2) v(x1.xrep.rb4_3) v(x1.xrep.rb4_4) v(x1.xrep.rb4_5) v(x1.xrep.rb4_6)
-+ v(x1.xrep.rb4_7) v(x1.xrep.sa) v(x1.xrep.sar) v(x1.xrep.tail) v(x1.xrf.gi) v(x1.xrf.n1)
-+ v(x1.xrf.n2) v(x1.xrf.n3) v(x1.xrf.n4) v(x1.xrf.n5) v(x1.xrf.n6) v(x1.xrf.n7)
++ v(x1.xbias.vmid) v(x1.xbias.x) v(x1.xbuf.sb) v(x1.xcore.xcs.d1) v(x1.xcore.xcs.rl1)
++ v(x1.xcore.xcs.rl2) v(x1.xcore.xcs.rl3) v(x1.xcore.xcs.rl4) v(x1.xcore.xcs.rl5)
++ v(x1.xcore.xcs.rl6) v(x1.xcore.xcs.rlt) v(x1.xcore.xcs.sp) v(x1.xcore.xcs.xc)
++ v(x1.xcore.xrep.a) v(x1.xcore.xrep.ar) v(x1.xcore.xrep.b) v(x1.xcore.xrep.da)
++ v(x1.xcore.xrep.h1) v(x1.xcore.xrep.h2) v(x1.xcore.xrep.h4) v(x1.xcore.xrep.h5)
++ v(x1.xcore.xrep.h6) v(x1.xcore.xrep.h7) v(x1.xcore.xrep.kb) v(x1.xcore.xrep.kc)
++ v(x1.xcore.xrep.kd) v(x1.xcore.xrep.m) v(x1.xcore.xrep.mi) v(x1.xcore.xrep.nc)
++ v(x1.xcore.xrep.r0) v(x1.xcore.xrep.r1) v(x1.xcore.xrep.r2) v(x1.xcore.xrep.r3)
++ v(x1.xcore.xrep.r4) v(x1.xcore.xrep.r5) v(x1.xcore.xrep.r6) v(x1.xcore.xrep.r7)
++ v(x1.xcore.xrep.ra1_1) v(x1.xcore.xrep.ra1_2) v(x1.xcore.xrep.ra1_3) v(x1.xcore.xrep.ra1_4)
++ v(x1.xcore.xrep.ra1_5) v(x1.xcore.xrep.ra1_6) v(x1.xcore.xrep.ra1_7) v(x1.xcore.xrep.ra2_1)
++ v(x1.xcore.xrep.ra2_2) v(x1.xcore.xrep.ra2_3) v(x1.xcore.xrep.ra2_4) v(x1.xcore.xrep.ra2_5)
++ v(x1.xcore.xrep.ra2_6) v(x1.xcore.xrep.ra2_7) v(x1.xcore.xrep.ra3_1) v(x1.xcore.xrep.ra3_2)
++ v(x1.xcore.xrep.ra3_3) v(x1.xcore.xrep.ra3_4) v(x1.xcore.xrep.ra3_5) v(x1.xcore.xrep.ra3_6)
++ v(x1.xcore.xrep.ra3_7) v(x1.xcore.xrep.ra4_1) v(x1.xcore.xrep.ra4_2) v(x1.xcore.xrep.ra4_3)
++ v(x1.xcore.xrep.ra4_4) v(x1.xcore.xrep.ra4_5) v(x1.xcore.xrep.ra4_6) v(x1.xcore.xrep.ra4_7)
++ v(x1.xcore.xrep.rb1_1) v(x1.xcore.xrep.rb1_2) v(x1.xcore.xrep.rb1_3) v(x1.xcore.xrep.rb1_4)
++ v(x1.xcore.xrep.rb1_5) v(x1.xcore.xrep.rb1_6) v(x1.xcore.xrep.rb1_7) v(x1.xcore.xrep.rb2_1)
++ v(x1.xcore.xrep.rb2_2) v(x1.xcore.xrep.rb2_3) v(x1.xcore.xrep.rb2_4) v(x1.xcore.xrep.rb2_5)
++ v(x1.xcore.xrep.rb2_6) v(x1.xcore.xrep.rb2_7) v(x1.xcore.xrep.rb3_1) v(x1.xcore.xrep.rb3_2)
++ v(x1.xcore.xrep.rb3_3) v(x1.xcore.xrep.rb3_4) v(x1.xcore.xrep.rb3_5) v(x1.xcore.xrep.rb3_6)
++ v(x1.xcore.xrep.rb3_7) v(x1.xcore.xrep.rb4_1) v(x1.xcore.xrep.rb4_2) v(x1.xcore.xrep.rb4_3)
++ v(x1.xcore.xrep.rb4_4) v(x1.xcore.xrep.rb4_5) v(x1.xcore.xrep.rb4_6) v(x1.xcore.xrep.rb4_7)
++ v(x1.xcore.xrep.sa) v(x1.xcore.xrep.sar) v(x1.xcore.xrep.tail) v(x1.xcore.xrf.g1)
++ v(x1.xcore.xrf.g2) v(x1.xcore.xrf.g3) v(x1.xcore.xrf.g4) v(x1.xcore.xrf.gi)
++ v(x1.xcore.xrf.n1) v(x1.xcore.xrf.n2) v(x1.xcore.xrf.n3) v(x1.xcore.xrf.n4)
++ v(x1.xcore.xrf.n5) v(x1.xcore.xrf.n6) v(x1.xcore.xrf.n7) v(x1.xo) v(x1.xsf.pdr) v(x1.xsf.sd)
++ v(x1.xsf.xcl)
 * end save list
 .control
 * 20 ns largest step: the slow states (supply ramp, replica loop at 0.4 MHz) are resolved,

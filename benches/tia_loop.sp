@@ -8,10 +8,8 @@ tia_loop: return ratio of the shunt-feedback loop, Middlebrook double injection 
 .param vac=1 iac=0
 .subckt tia_channel_lb in out iref pd vdd vss fb fbs
 XBIAS iref pd vbp vbpc vbn vbnc vhold vdd vss tia_bias
-XCS   in xo vbp vbpc vbnc vhold pd vdd vss tia_cs
-XSF   xo fbs vbn vdd vss tia_sf
-XRF   in fb vctrl vss tia_rf
-XREP  vctrl vctrl vbp vbn pd vdd vss tia_replica
+XCORE in xo fb vctrl vctrl vbp vbpc vbn vbnc vhold pd vdd vss tia_core
+XSF   xo fbs vbp vbn pd vdd vss tia_sf
 XBUF  fb out vbp vbpc vdd vss tia_buf
 .ends tia_channel_lb
 Vdd vdd 0 {vdd}

@@ -1,15 +1,16 @@
-wake: pd released with a 15 MHz tone on; cycle amplitudes against the final one (post script)
-* The supply ramps 0 to {vdd} in 10 us with pd HIGH (a channel of the ring that powers up
-* unselected) and stays powered down to 30 us, so the power-down state has settled (held
-* levels, not charge left over from an active spell). The tone (200 nA pp, 15 MHz) is on
-* throughout; pd falls at 30 us (2 ns edge through 1 kohm). measure/wake.py reads wake.dat.
+wake: pd released with a 15 MHz tone on, gain against its final value
+* ------------------------------------------------------------------------------------------
+* wake.sp: release from a settled power-down
+* ------------------------------------------------------------------------------------------
+* vdd ramps with pd already high, so the channel powers up unselected; the first operating
+* point, vdd at 0 with pd high, solves directly. pd falls at 30 us after 20 us held down.
 .include circuits/tia_channel.spice
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vel el 0 0
 Iel el in dc 0 sin(0 100n 15meg 0)
 Cel in el 150f
 Cpad in 0 350f
-* 20 uA reference from the bench (10 Mohm, 1 pF output impedance), ramped with the supply
+* --- sources ------------------------------------------------------------------------------
 Iref 0 iref PWL(0 0 10u 20u)
 Rsrc iref 0 10meg
 Csrc iref 0 1p

@@ -12,6 +12,6 @@ XMB1 sb vbp vdd vdd sg13_hv_pmos w=160u l=1u ng=16
 XMB1C out vbpc sb sb sg13_hv_pmos w=160u l=1u ng=16
 * follower: 0.8 mA in 40 um, 20 uA/um at L = 0.4 um: gm/ID about 3 (table, sg13_hv_pmos
 * L = 0.4 um: 6.2 uA/um at 5), gm about 2.4 mS: with 2 pF a pole near 190 MHz
-XMB2 vss fb out out sg13_hv_pmos w=40u l=0.4u ng=4
+XMB2 vss fb out out sg13_hv_pmos w=50u l=0.5u ng=5
 Cw_out out vss 10f $ wire load (est.)
 .ends tia_buf

@@ -1,42 +1,13 @@
 #!/usr/bin/env python3
-"""Device stress: the largest voltage across every terminal pair of every kit MOS device.
-
-The architecture's rating rule: at vdd = 3.6 V, during the supply ramp, powered down and
-active, no sg13_hv_nmos/sg13_hv_pmos device may see more than 3.3 V and no sg13_lv_nmos/
-sg13_lv_pmos device more than 1.32 V between any two of its terminals (d-g, d-s, d-b, g-s,
-g-b, s-b). The sign-off tool does not check voltages across devices; this script does.
-
-Inputs
-  netlists  circuits/*.spice of the project (found from this script's folder) or --netlist:
-            the .subckt definitions, flattened from the deck's top-level instances
-  deck      benches/stress.sp (or --deck): its lines outside any .subckt are the top level
-            (the bench's X1 of tia_channel, ports in out iref pd vdd 0)
-  waveform  $SIGNOFF_DIR/stress.raw (folder: --dir, else $SIGNOFF_DIR, else the current one;
-            name: --file): an ngspice ASCII raw file (set filetype=ascii; write), real data
-
-Flattening follows ngspice's names: node n inside instance path x1.xbias is x1.xbias.n; a
-subcircuit port takes its parent's net; 0 and gnd (and .global nodes) keep their names; the
-ground is 0 V. A kit MOS is an X instance of one of the four models with four nodes d g s b.
-Other kit devices (resistors, capacitors, varactor, antenna diodes) are not rated by the rule
-and are skipped; R, C, L, V, I elements are skipped; any other model is an error.
-
-Windows (microseconds, closed intervals; a window may be a union): ramp 0-10, pd 10-20 and
-35-50, active 20-35. In each, the largest |V(a) - V(b)| of the piecewise-linear record:
-the samples inside and the interpolated values at the window's ends.
-
-Prints hv_max_v, lv_max_v (largest pair voltage over all windows, per class), hv_over and
-lv_over (devices above 3.3 V and 1.32 V by more than --tol-mv, default 1 mV: pd sits at
-1.32 V by design and the solver leaves microvolts on it), then, as plain lines without an '=' sign, the ten
-devices closest to or furthest over their rating, each with its worst pair, window and the
-signed extreme of V(a) - V(b). Exits non-zero with a message on stderr on a missing, empty or
-garbled file, a device whose terminal node is not in the record, an unknown model, a
-malformed instance, a window the record does not cover or that holds no sample, or a class
-with no device. It never prints a default.
-
---save-list prints the deck's `.save` lines (every node of the flattened channel) and
---update-deck rewrites them in the deck between its two marker lines; the record then holds
-the circuit's nodes and none of the kit's device-internal ones (about a tenth of the size).
-"""
+# ------------------------------------------------------------------------------------------
+# stress.py: device terminal-pair voltages and rated lengths
+# ------------------------------------------------------------------------------------------
+# Ratings from the SG13G2 Process Specification (sections HV-NMOS, HV-PMOS, NMOS): sg13_hv
+# gate-source, gate-drain, gate-bulk and drain-source at most 3.3 V, and that rating covers
+# hv NMOS from L = 0.6 um and hv PMOS from L = 0.5 um only, so a shorter hv device fails
+# whatever its voltages. Drain- and source-to-bulk junctions of hv devices are left out
+# because the same specification rates the junction at 12 V and BVDSS at 5.3 V minimum.
+# sg13_lv devices are held to 1.32 V on all six pairs.
 
 import argparse
 import glob
@@ -62,7 +33,11 @@ LIMITS = {"hv": 3.3, "lv": 1.32}
 NOT_RATED = {"rhigh", "rppd", "rsil", "cap_cmim", "cap_rfcmim", "sg13_hv_svaricap",
              "dantenna", "dpantenna"}
 GROUND = {"0", "gnd"}
-PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
+PAIRS = {"hv": [("d", "g"), ("d", "s"), ("g", "s"), ("g", "b")],
+         "lv": [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]}
+RATED_LENGTH = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
 DEFAULT_WINDOWS = {"ramp": "0:10", "pd": "10:20,35:50", "active": "20:35"}
 WINDOW_ORDER = ["ramp", "pd", "active"]
 SAVE_BEGIN = "* begin save list (written by measure/stress.py --update-deck)"
@@ -108,6 +83,23 @@ def logical_lines(path):
         elif not control:
             lines.append((n, s))
     return lines
+
+
+def spice_number(text, where):
+    """'0.6u', '600n', '6e-7' -> float; anything else is an error."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                     text)
+    if not m:
+        raise MeasureError(f"{where}: garbled number {text!r}")
+    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+
+
+def instance_length(toks, where):
+    """The l= parameter of a kit MOS instance, in metres."""
+    for t in toks:
+        if t.startswith("l="):
+            return spice_number(t[2:], where)
+    raise MeasureError(f"{where}: {toks[0]}: no l= parameter, its rating cannot be decided")
 
 
 def split_instance(toks, where):
@@ -194,7 +186,8 @@ def flatten(subckts, top, glob_nodes):
                         raise MeasureError(f"{where}: {name}: {model} needs 4 nodes (d g s b), "
                                            f"has {len(conn)}")
                     devices.append(dict(zip("dgsb", flat), name=path, model=model,
-                                        cls=MOS_CLASS[model], where=where))
+                                        cls=MOS_CLASS[model], where=where,
+                                        l=instance_length(toks, where)))
                     nodes.update(flat)
                 elif model in subckts:
                     ports, body = subckts[model]
@@ -380,25 +373,32 @@ def check(sigdir=None, fname="stress.raw", netlists=None, deck=None, windows=Non
         return zero if node in GROUND else data[:, col[node]]
 
     # per device, pair and window: the signed extreme of V(a) - V(b)
-    diffs = np.column_stack([volt(dev[a]) - volt(dev[b]) for dev in devices for a, b in PAIRS])
+    columns = [(i, a, b) for i, dev in enumerate(devices) for a, b in PAIRS[dev["cls"]]]
+    diffs = np.column_stack([volt(devices[i][a]) - volt(devices[i][b]) for i, a, b in columns])
     peak = {w: window_max(t, diffs, spans[w], w, path) for w in WINDOW_ORDER}
+    first = {}
+    for j, (i, _, _) in enumerate(columns):
+        first.setdefault(i, j)
     result = []
     for i, dev in enumerate(devices):
         best, per_window = None, {}
+        pairs = PAIRS[dev["cls"]]
         for w in WINDOW_ORDER:
             wbest = None
-            for j, (a, b) in enumerate(PAIRS):
-                val = float(peak[w][6 * i + j])
+            for k, (a, b) in enumerate(pairs):
+                j = first[i] + k
+                val = float(peak[w][j])
                 if wbest is None or val > wbest[0]:
                     wbest = (val, f"{a}-{b}")
                 if best is None or val > best[0]:
                     best = (val, w, a, b, j)
             per_window[w] = wbest
         val, w, a, b, j = best
-        signed, when = window_extreme(t, diffs[:, 6 * i + j], spans[w])
+        signed, when = window_extreme(t, diffs[:, j], spans[w])
+        rated = RATED_LENGTH.get(dev["model"])
         result.append(dict(dev, v=val, win=w, pair=f"{a}-{b}", signed=signed, when=when,
-                           windows=per_window,
-                           ratio=val / LIMITS[dev["cls"]]))
+                           windows=per_window, ratio=val / LIMITS[dev["cls"]],
+                           short=rated is not None and dev["l"] < rated * (1 - 1e-6)))
 
     values = {}
     for c in ("hv", "lv"):
@@ -411,6 +411,8 @@ def check(sigdir=None, fname="stress.raw", netlists=None, deck=None, windows=Non
         values[f"{c}_over"] = sum(1 for r in result
                                   if r["cls"] == c and r["v"] > LIMITS[c] + tol)
 
+    values["hv_short"] = sum(1 for r in result if r["short"])
+
     ranked = sorted(result, key=lambda r: (-r["ratio"], r["name"]))[:10]
     lines = [f"worst devices (largest terminal-pair voltage against the rating; over means "
              f"more than {tol * 1e3:g} mV above it):"]
@@ -420,6 +422,9 @@ def check(sigdir=None, fname="stress.raw", netlists=None, deck=None, windows=Non
                      f"{r['win']:<6s} {r['v']:.4f} V  ({100 * r['ratio']:.1f} % of "
                      f"{LIMITS[r['cls']]:g} V; v({a}) - v({b}) reaches {r['signed']:+.4f} V at "
                      f"{r['when'] * 1e6:.4f} us; {a} {r[a]}, {b} {r[b]})")
+    for r in sorted((r for r in result if r["short"]), key=lambda r: r["name"]):
+        lines.append(f"  short: {r['name']} {r['model']} l = {r['l'] * 1e6:g} um, rated from "
+                     f"{RATED_LENGTH[r['model']] * 1e6:g} um")
     return values, lines, result
 
 
@@ -487,6 +492,7 @@ def main(argv=None):
     print(f"lv_max_v = {values['lv_max_v']:.4f}")
     print(f"hv_over = {values['hv_over']}")
     print(f"lv_over = {values['lv_over']}")
+    print(f"hv_short = {values['hv_short']}")
     print("\n".join(lines))
     return 0
 

@@ -197,18 +197,19 @@ def test_cli_output(tmp_path):
     rc, out, err = run_cli(make_case(tmp_path))
     assert rc == 0, err
     lines = out.splitlines()
-    kv = dict(ln.split(" = ") for ln in lines[:4])
-    assert list(kv) == ["hv_max_v", "lv_max_v", "hv_over", "lv_over"]
+    kv = dict(ln.split(" = ") for ln in lines[:5])
+    assert list(kv) == ["hv_max_v", "lv_max_v", "hv_over", "lv_over", "hv_short"]
     assert float(kv["hv_max_v"]) == pytest.approx(3.4, abs=1e-4)
     assert float(kv["lv_max_v"]) == pytest.approx(1.0, abs=1e-4)
-    assert kv["hv_over"] == "1" and kv["lv_over"] == "0"
-    rest = lines[4:]
+    assert kv["hv_over"] == "1" and kv["lv_over"] == "0" and kv["hv_short"] == "0"
+    rest = lines[5:]
     assert rest and all("=" not in ln for ln in rest)
     assert "x1.xh" in rest[1] and "g-b" in rest[1] and " pd " in rest[1]
 
 
 def test_real_ngspice_record():
-    """tests/cases/stress_small: XM1 holds vdd (3.6 V) drain to bulk while off; XL1 1.2 V."""
+    """tests/cases/stress_small: XM1 holds vdd (3.6 V) drain to gate and bulk while off (only
+    drain to gate counts); XL1 1.2 V."""
     deck = os.path.join(CASES, "stress_small.sp")
     values, _, devs = stress.check(CASES, "stress_small.raw", [deck], deck,
                                    {"ramp": "0:1", "pd": "1:2", "active": "2:3"})
@@ -216,10 +217,89 @@ def test_real_ngspice_record():
     assert values["hv_max_v"] == pytest.approx(3.6, abs=2e-3)
     assert values["lv_max_v"] == pytest.approx(1.2, abs=1e-6)
     assert (values["hv_over"], values["lv_over"]) == (1, 0)
-    assert d["x1.xm1"]["pair"] == "d-b"
-    # gate and bulk both at 0 V while off: d-g and d-b are equal, the first in order is kept
+    assert d["x1.xm1"]["pair"] == "d-g"
     assert d["x1.xm1"]["windows"]["pd"] == (pytest.approx(3.6, abs=2e-3), "d-g")
     assert d["x1.xm2"]["windows"]["active"] == (pytest.approx(1.2, abs=1e-6), "g-s")
+
+
+# ------------------------------------------------------------------ junctions and lengths
+RATED = """\
+* synthetic cell: junction pairs and rated lengths
+.subckt cell a c vdd vss
+XJ  a   vss vss vss sg13_hv_nmos w=1u l=0.6u
+XP  vss vdd vdd vdd sg13_hv_pmos w=1u l=500n
+XS1 vss vss vss vss sg13_hv_nmos w=1u l=0.5u
+XS2 vss vss vss vss sg13_hv_pmos w=1u l=0.45e-6
+XL  c   vss vss vss sg13_lv_nmos w=1u l=0.13u
+.ends cell
+"""
+
+
+def make_rated(d, a_volts=3.6, c_volts=1.0, cell=RATED):
+    with open(os.path.join(d, "cell.spice"), "w") as f:
+        f.write(cell)
+    with open(os.path.join(d, "deck.sp"), "w") as f:
+        f.write(DECK)
+    t = np.linspace(0, 50 * US, 501)
+    sig = {"a": a_volts + 0 * t, "c": c_volts + 0 * t, "vdd": 3.6 + 0 * t}
+    write_raw(os.path.join(d, "stress.raw"), ["time"] + list(sig), [t] + list(sig.values()))
+    return d
+
+
+def test_hv_junctions_left_out_lv_junctions_counted(tmp_path):
+    # XJ: drain 3.6 V over source, gate and bulk at vss: d-s and d-g count (3.6), d-b does not
+    values, _, devs = stress.check(**args(make_rated(tmp_path)))
+    d = by_name(devs)
+    assert d["x1.xj"]["v"] == pytest.approx(3.6) and d["x1.xj"]["pair"] in ("d-g", "d-s")
+    assert all(p != "d-b" and p != "s-b" for p in
+               (w[1] for w in d["x1.xj"]["windows"].values()))
+    # XP: gate, well and source at vdd, drain at vss: d-g and d-s count
+    assert d["x1.xp"]["v"] == pytest.approx(3.6) and d["x1.xp"]["pair"] in ("d-g", "d-s")
+    # XL: only its drain (c) is high, so only d-b, d-g and d-s see it; the junction counts
+    assert d["x1.xl"]["v"] == pytest.approx(1.0)
+    assert values["lv_max_v"] == pytest.approx(1.0)
+
+
+def test_hv_drain_to_bulk_alone_passes(tmp_path):
+    # an hv NMOS whose drain alone is high against source, gate and bulk would fail d-s; with
+    # its source and gate on the drain it sees 3.6 V drain to bulk only, which is not rated
+    cell = RATED.replace("XJ  a   vss vss vss", "XJ  a   a   a   vss")
+    values, _, devs = stress.check(**args(make_rated(tmp_path, cell=cell)))
+    assert by_name(devs)["x1.xj"]["v"] == pytest.approx(3.6)       # g-b: gate at a
+    cell = RATED.replace("XJ  a   vss vss vss sg13_hv_nmos", "XJ  a   a   a   a   sg13_hv_nmos")
+    _, _, devs = stress.check(**args(make_rated(tmp_path, cell=cell)))
+    assert by_name(devs)["x1.xj"]["v"] == pytest.approx(0.0)
+
+
+def test_short_hv_devices_fail_whatever_their_voltages(tmp_path):
+    values, lines, devs = stress.check(**args(make_rated(tmp_path, a_volts=0.0)))
+    d = by_name(devs)
+    assert values["hv_short"] == 2
+    assert d["x1.xs1"]["short"] and d["x1.xs2"]["short"]
+    assert not d["x1.xj"]["short"] and not d["x1.xp"]["short"]      # exactly at 0.6 and 0.5 um
+    assert not d["x1.xl"]["short"]                                   # lv has no length rule
+    assert [ln.split()[1] for ln in lines if "short:" in ln] == ["x1.xs1", "x1.xs2"]
+
+
+@pytest.mark.parametrize("length, short", [("0.59u", 1), ("0.61u", 0), ("590n", 1),
+                                           ("6e-7", 0)])
+def test_length_units(tmp_path, length, short):
+    cell = RATED.replace("XS1 vss vss vss vss sg13_hv_nmos w=1u l=0.5u",
+                         f"XS1 vss vss vss vss sg13_hv_nmos w=1u l={length}")
+    values, _, _ = stress.check(**args(make_rated(tmp_path, cell=cell)))
+    assert values["hv_short"] == short + 1                            # XS2 stays short
+
+
+def test_missing_length(tmp_path):
+    cell = RATED.replace("w=1u l=0.5u", "w=1u")
+    d = make_rated(tmp_path, cell=cell)
+    fails(d, "no l= parameter")
+
+
+def test_garbled_length(tmp_path):
+    cell = RATED.replace("l=0.5u", "l=half")
+    d = make_rated(tmp_path, cell=cell)
+    fails(d, "garbled number")
 
 
 # ------------------------------------------------------------------ failures

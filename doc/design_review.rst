@@ -1,0 +1,153 @@
+.. ------------------------------------------------------------------------------------------
+.. design_review.rst: review findings, their fixes and what covers them
+.. ------------------------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Scope
+--------
+
+The plan was reviewed by reading before any design work (R1 to R8, L1 to L6), the first cut was
+reviewed with its netlists and a sign-off run (the second review's case 1, R9 to R11, L7 to L9),
+and each finding was fixed in the architecture or the circuit. A row named below is a row of the
+project's sign-off configurations: ``signoff/tia.toml`` (the locked rows, with the drawn core
+extracted), ``signoff/tia_core.toml`` (the drawn core alone) and ``signoff/tia_schematic.toml``
+(own rows that probe inside the core's schematic). Rows run at the five corners tt, ss_cold,
+ss_hot, ff_cold and ff_hot unless the row says otherwise.
+
+2. Findings
+-----------
+
+Each finding is listed in the following table with its failing case, its severity, the fix and
+the test or run that would fail if it came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - RF's distributed gate inside the shunt loop: with the gate at AC ground the line lags
+       about w RF C_G / 6, and peaking reaches 4.6 to 7.3 dB.
+     - serious
+     - At the kit's 0.3 um minimum width C_G is about 55 fF, where a C_G / 6 bridge resonates,
+       so the gate is driven at alpha (about 0.52) of the fb swing by a cap_cmim divider built
+       from one unit (failures 1, 2 and 34).
+     - Rows ``peaking`` and ``tia_loop_stability``; the layout fault ``divider_top_plate``
+       (the divider's top plate on vss), caught by LVS and by ``peaking``.
+   * - R2
+     - Compression at 340 to 370 nA pp at ss_cold with the triode ceiling left out.
+     - serious
+     - V_ov of about 0.8 V at tt, and the gate bootstrap replaces the quadratic term -n/2 by
+       alpha - n/2.
+     - Row ``compression``; the crossings run (``doc/crossings.md``).
+   * - R3
+     - A 20 uA diode mirrored 100 times puts about 365 fA/rtHz at the input.
+     - serious
+     - vbp and vbn filtered near 0.1 MHz, with a bypass for the wake.
+     - Row ``noise`` (extracted core) with the bench's largest contributors.
+   * - R4
+     - The 5T OTA has no common-mode window at the replica's level.
+     - serious
+     - Matched hv PMOS followers lift both sensed nodes into an NMOS-pair OTA.
+     - Row ``replica_loop_stability``; own row ``saturation`` at every corner and at the
+       crossing x_ss_hot_low.
+   * - R5
+     - 3.6 V across an hv device where the rating is 3.3 V.
+     - serious
+     - Mirrors switch off from their NMOS side, vctrl never parks at vdd, and every mended case
+       of R9 below.
+     - Own rows ``stress_hv``, ``stress_hv_length`` and ``stress_lv``.
+   * - R6
+     - The replica loop's right-half-plane zero and a slow wake.
+     - serious
+     - A 12 um2 dummy gate on the reference node; vctrl held in power-down; UGF 0.6 to 1.8 MHz.
+     - Rows ``replica_loop_stability`` and ``wake``; own rows ``wake_after_active`` and
+       ``replica_loop_crossing``.
+   * - R7
+     - Nodes float in power-down: the input discharges and costs a 1 us recharge.
+     - serious
+     - The input is held at vhold by an hv switch, fb follows it through RF, xo is clamped.
+     - Row ``wake``; own row ``stress_hv`` in power-down.
+   * - R8
+     - An hv input device adds about 2 pF at the input.
+     - serious
+     - The input device is sg13_lv under an hv cascode.
+     - Rows ``noise`` and ``bandwidth``; own row ``stress_lv``.
+   * - R9
+     - Devices shorter than their rated length, and the stress check counted junctions.
+     - serious
+     - Every hv NMOS at 0.6 um or longer and every hv PMOS at 0.5 um or longer; the check
+       holds gate pairs and drain-source to 3.3 V and leaves junctions out (12 V junction,
+       5.3 V BVDSS); the release and entry transients mended (failures 27 to 33).
+     - Own rows ``stress_hv`` (3.276 V worst, ff_hot), ``stress_hv_length`` and
+       ``stress_lv``; ``tests/test_stress.py`` covers each rule.
+   * - R10
+     - The capacitors alone exceed the element's footprint.
+     - serious
+     - The vctrl filter is hv gate oxide with MIM stacked over it and the OTA scaled to it;
+       the cascode gate decoupling lives in the bias block; the divider and Cx sit over devices.
+     - Goal ``tia_core.area_um2`` at most 6,000 um2 in ``signoff/tia_core.toml``; rows
+       ``replica_loop_stability`` and ``wake`` on the extracted core.
+   * - R11
+     - Transimpedance with mismatch at the corner ends 3 % inside the limit.
+     - serious
+     - Follower sources 4u/4u and followers 4u/8u (sigma 3.4 % to 1.5 %), reference re-centred.
+     - Row ``transimpedance`` with 20 samples at every corner, extracted core.
+   * - L1
+     - The replica's chord error and the OTA offset move Zt.
+     - lesser
+     - A replica pair at +-0.1 V about the input copy; offsets cut as in R11.
+     - Row ``transimpedance``.
+   * - L2
+     - vctrl is highest at ss, low passives, 70 C, 3.0 V.
+     - lesser
+     - See L8.
+     - The crossings run; own rows at x_ss_hot_low.
+   * - L3
+     - Bandwidth margin at ss_hot.
+     - lesser
+     - Alpha lowered to about 0.52 (failure 34).
+     - Row ``bandwidth`` with mismatch.
+   * - L4
+     - The line raises RF's noise by about 35 %.
+     - lesser
+     - Counted in the noise budget.
+     - Row ``noise``.
+   * - L5
+     - The linearity script must find the first 1 dB move either way.
+     - lesser
+     - Expansion and compression both searched.
+     - ``tests/test_measure.py``.
+   * - L6
+     - CI time.
+     - lesser
+     - Linearity at nine amplitudes; long sweeps outside CI.
+     - The CI run's time.
+   * - L7
+     - Coupling across RF lowers Zt at 15 MHz by about 5 % a femtofarad.
+     - lesser
+     - in is short, shielded by vss metal from fb and gi, and kept out from under the MIM
+       plates; alpha set on the extracted core.
+     - Rows ``transimpedance``, ``bandwidth`` and ``peaking`` on the extracted core.
+   * - L8
+     - vctrl headroom at ss, low passives, 70 C, 3.0 V: saturation margin -13.8 mV.
+     - lesser (measured serious)
+     - The OTA's load at 40u/2u for a 40 uA tail: its V_DSAT is lower.
+     - Crossing x_ss_hot_low kept as a corner of ``signoff/tia_schematic.toml``: rows
+       ``saturation`` and ``replica_loop_crossing``.
+   * - L9
+     - HD2 of -32 dBc at ss at 200 nA pp, the residual alpha - n/2 of the bootstrapped law.
+     - lesser
+     - None: THD is a stretch row (failure 41 gives the cause).
+     - Row ``thd_stretch`` printed at every corner.
+   * - Case 1
+     - The wake passed on vctrl charge that a long power-down does not leave.
+     - serious
+     - vctrl actively held in power-down at RF's turn-on point.
+     - Row ``wake`` (from a ramp with pd high) and own row ``wake_after_active``.

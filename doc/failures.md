@@ -1,9 +1,9 @@
 # Design failures and their fixes
 
-Each entry: what failed, its cause, the fix. Runs named are schematic simulations in ngspice 45
-on the IHP SG13G2 kit (models 0.3.0) unless stated.
+Each entry gives what failed, its cause and the fix. The runs named are schematic simulations in
+ngspice 45 on the IHP SG13G2 kit (models 0.3.0) unless stated otherwise.
 
-## Feedback device (tia_rf)
+## 1. Feedback device (tia_rf)
 
 1. **A bridge capacitor of C_G/6 across RF made a resonance.** At the kit's minimum width
    (0.3 um) the 40 um triode line has C_G = W L Cox, about 55 fF, not the plan's 12 to 25 fF;
@@ -17,7 +17,7 @@ on the IHP SG13G2 kit (models 0.3.0) unless stated.
    the coarse line misplaces the second-order term. Fix: alpha about 0.54 set by a sweep on the
    8-instance line; 16 instances give the same |Z_F| within 1 %, so 8 is converged.
 
-## Core stage (tia_cs) and buffer (tia_buf)
+## 2. Core stage (tia_cs) and buffer (tia_buf)
 
 3. **Device widths 10 to 40 times too small.** The first netlists gave `w` per finger with
    `ng` fingers; in this kit `w` is the total width. The input device ran at 240 uA/um with
@@ -36,7 +36,7 @@ on the IHP SG13G2 kit (models 0.3.0) unless stated.
    its drain on `out`, so its C_gd coupled out into vbp and, through the core's 95-unit load,
    into xo. Fix: the buffer's source is cascoded from vbpc.
 
-## Bias block (tia_bias)
+## 3. Bias block (tia_bias)
 
 7. **NMOS mirrors 3.7 % low:** hv NMOS at L = 1 um lose 3.7 % from V_DS 1.04 V to 0.6 V.
    Fix: diodes cascoded with the legs' gate.
@@ -51,7 +51,7 @@ on the IHP SG13G2 kit (models 0.3.0) unless stated.
     sinks (gate at vhold) keep those nodes under 3.3 V.
 12. **The one-shot's high level reached 3.1 V.** Fix: 4u/1u clamp diodes: 2.6 to 2.9 V.
 
-## Replica loop (tia_replica)
+## 4. Replica loop (tia_replica)
 
 13. **A dummy gate as large as a whole chain (48 um2) on the reference node** made a doublet
     near 0.1 to 0.5 MHz and a 1.5 us settling tail: chain B's feedthrough already reaches the
@@ -59,7 +59,7 @@ on the IHP SG13G2 kit (models 0.3.0) unless stated.
 14. **The power-down clamp's switch stayed off at ss_cold** (its source on the clamp's diode,
     pd = 1.08 V): vctrl parked at 2.99 V. Fix: the switch at the bottom, source at vss.
 
-## Benches and scripts
+## 5. Benches and scripts
 
 15. **The reference pin flew to 15.7 V at t = 0.** An ideal 20 uA source into an unpowered
     channel. Fix: the bench's reference ramps with the supply, as a source powered from the
@@ -70,7 +70,7 @@ on the IHP SG13G2 kit (models 0.3.0) unless stated.
     intrinsic gate capacitance without overlaps (lv 10/0.13 um: 3.9 fF against 16.2 fF from
     an AC run). Fix: Cgg = cgg + cgsol + cgdol, checked against an AC run in every table build.
 
-## Power-down, wake and ratings (second round)
+## 6. Power-down, wake and ratings (second round)
 
 18. **Holding vctrl near its active level in power-down cost 1.8 uA (tt) to 8.3 uA (ff_hot).**
     Cause: in power-down RL pulled xo to vdd, the loop follower lifted fb to about 2.8 V, and
@@ -96,3 +96,77 @@ on the IHP SG13G2 kit (models 0.3.0) unless stated.
 23. **The stress record was 97 MB per run** (the kit's MOS models add about 1300 internal
     nodes). Fix: an explicit save list of the channel's nodes, made from the netlists by
     `measure/stress.py --update-deck` and guarded by a test.
+
+## 7. Corners, ratings and the drawn core
+
+The runs in this section are `signoff sim` runs of the schematic, one bench at one corner, with
+20 fixed-seed mismatch samples where the transimpedance or bandwidth is named.
+
+24. **The level-shift followers' current sources set most of the transimpedance spread.** With
+    XPSA/XPSR at 1u/1u the sigma of Zt at 15 MHz was 3.4 % at tt. Their current mismatch moves
+    the followers' V_GS, and each millivolt between the sensed nodes is 1 % of RF at the
+    replica's 0.1 V. Fix: sources 4u/4u (1.5 %), followers 4u/8u (1.46 %). A pair twice as
+    large moved it to 1.44 % only, so the pair stayed at 10u/4u.
+25. **The vctrl filter did not fit the core.** 9.3 pF of MIM took 5,935 um2. Fix: six hv NMOS
+    gate capacitors of 10u/10u with a 24u x 24u MIM to vdd stacked over them (about 3.6 pF),
+    and the OTA tail cut to 40 uA to keep the loop's UGF near 1 MHz. A first cut at 60 uA gave
+    a UGF of 2.3 MHz and 53 deg at ss_cold.
+26. **Moving the cascode gate decoupling out of the core brought back entry 5.** Without it the
+    ac bench showed 2.2 dB of peaking and 17.3 MHz at tt. Fix: the two 2 pF hv MOS capacitors
+    sit in tia_bias on the same vbnc and vbpc nets, which is the same circuit.
+27. **At the pd release the replica's node a ran to vdd.** With vctrl still at its held level
+    the chains are off, so the 0.4 uA source lifted a, and sa put 3.6 V across the pair and
+    the follower at ff_hot. Fix: hv NMOS diodes hold a and ar within a V_T of m.
+28. **At pd entry xo flew to vdd.** vbnc is pulled to vss at once, while the load's vbp relaxes
+    over microseconds, so 1.9 mA went into xo with the cascode off (3.6 V on the cascode and
+    on every gate at xo). Fix: a pd clamp in tia_sf (10u/1u diode on a 40u/0.6u switch) sinks
+    the load's current at about 1.4 V, and the vbnc pull-down acts through the 12 kohm filter.
+29. **At the pd release vbnc came up 100 ns after the load.** Its 2 pF decoupling was charged
+    by the stack's 20 uA, so xo again went to vdd. Fix: the vbnc stack at five times the
+    current (100 uA) with the same density.
+30. **At the pd release the shunt loop saturated low.** The input hold sits about 30 mV above
+    the active input level at ff_hot, and the load's gate settles over 0.2 us after the
+    input device is on, so xo fell to 0.15 V and fb to vss, which put 3.6 V across the loop
+    follower. Fix: the follower's drain sits a PMOS V_T below vdd (a 60u/0.5u diode), so it
+    never sees more than about 3.1 V. The same drop covers fb near 0.1 V at compression.
+31. **The first bleed for that diode, an NMOS from vbn, saw 3.56 V drain to gate in
+    power-down.** Fix: a PMOS bleed from vbp into fb, off in power-down.
+32. **The PMOS sources in the replica saw 3.28 to 3.30 V in power-down at ff_hot.** Their
+    drains were tied to kb, one V_T above vss (0.35 V at ff_hot). Fix: a second diode lifts
+    kb to two V_T, and b is tied as well, because the sinks conduct at the higher tie level.
+33. **The lv input hold saw 1.3205 V gate to bulk at pd entry.** The pd line sits at exactly
+    1.32 V at the fast corners and the clamp's switch kicked it by a fraction of a millivolt.
+    Fix: the hold is an hv NMOS (0.3u/0.6u). At ss_cold it holds the input at 0.40 V instead of
+    0.51 V, and the wake there takes 1.67 us instead of 1.6 us.
+34. **Bandwidth with mismatch was 18.4 MHz at ss_hot.** |Zt| droops from DC to 15 MHz at
+    ss_hot (0.90 of its DC value). A larger Cx or a larger alpha did not help (alpha up
+    lowered it to 18.5 MHz). Fix: Cbs cut from 10 to 9 units, which lowers alpha to about 0.52:
+    20.0 MHz at ss_hot with mismatch, 1.03 dB of peaking at tt.
+
+## 8. Layout
+
+35. **kit.via() made empty via stacks.** The helper passed every PCell parameter as a string,
+    and the kit's via_stack code compares its row and column counts with integers. Fix:
+    integers are passed as integers.
+36. **RL as unequal rppd segments failed Sal.d and Sal.e.** The shorter segment's contact head
+    sat beside its neighbour's salicide block. Fix: seven equal segments of 21.43 um, and the
+    schematic now has the same seven.
+37. **Separate via pads along the 0.16 um source and drain strips left 0.12 um notches (M1.b,
+    399 errors).** Fix: one continuous 0.29 um pad per strip.
+38. **Metal2 rectangles that stopped 5 nm short of their bars split xo and vdd in LVS.** Fix:
+    every joining rectangle overlaps the one it joins.
+39. **The fb TopMetal1 tab sat 0.38 um below the Cbs top-plate sheet (TM1.a).** Fix: the tab's
+    edge is aligned with the sheet's.
+40. **The divider's 18 units of 6u x 6u do not fit 25 um.** MIM spacing and the 0.6 um
+    between two plates wider than 10 um (Mn.f) make a 4 x 5 array 28.2 um wide. The feedback
+    piece is 28.2 x 33.6 um.
+
+## 9. Linearity
+
+41. **THD at ss is -32 dBc at 200 nA pp, against the -40 dBc stretch row.** HD2 is the same at
+    fb, gi and xo and the buffer adds none, so it comes from the feedback network. The gate
+    bootstrap turns the triode law's quadratic term -n/2 into alpha - n/2, and at the slow
+    corners n is largest and V_ov smallest, so the residual (u / V_ov)(alpha - n/2) is largest
+    there and grows 20 dB a decade with amplitude. No fix: THD is a stretch row. An alpha
+    nearer n/2 at the low-V_ov corners, or more V_ov, would move it; alpha is a capacitor
+    ratio and cannot follow n over the corners.
