@@ -9,7 +9,7 @@ CORNER        ?= tt
 CONFIGS       := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 export OMP_NUM_THREADS := 1
 
-.PHONY: tables layout sim test signoff check crossings clean
+.PHONY: tables layout layout-png sim test signoff check crossings clean
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/tables
@@ -22,6 +22,9 @@ $(LAYOUT_VENV)/bin/python:
 
 layout: $(LAYOUT_VENV)/bin/python
 	$(LAYOUT_VENV)/bin/python layout/tia_core.py
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/render_layout.py
 
 # --- simulation and sign-off --------------------------------------------------------------
 sim: layout

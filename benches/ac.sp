@@ -15,6 +15,8 @@ Rpd pds pd 1k
 X1 in out iref pd vdd 0 tia_channel
 Cload out 0 2p
 .option reltol=1e-4
+* starting guess only: one mismatch sample at ff_cold needed the transient fallback without it
+.nodeset v(x1.vctrl)=2.2 v(in)=0.55 v(x1.fb)=0.55
 .control
 op
 echo "vctrl_v = $&v(x1.vctrl)"

@@ -1,10 +1,9 @@
-reference: the replica loop's zero-TC reference string at 0 and 70 C, inside the channel
-* The string (rhigh in series with about 13.5 times as much rppd, in tia_replica) carries the
-* current of the matched source XPR from node ar to node b; R = (v(ar) - v(b)) / I(XPR), the
-* rhigh segment alone (v(ar) - v(r0)) / I. Operating points at 0, 27 and 70 C at the corner's
-* process and resistor corner. rref_tc_ppm is the string's mean coefficient from 0 to 70 C;
-* rhigh_tc_ppm that of its rhigh segment, which shows that ngspice applies the kit's
-* coefficients at all (about -2300 ppm/K expected).
+reference: zero-TC reference string at 0 and 70 C
+* ------------------------------------------------------------------------------------------
+* reference.sp: reference string and its rhigh segment over temperature
+* ------------------------------------------------------------------------------------------
+* R is the string's drop over the two matched sources' current; rhigh_tc_ppm shows that
+* ngspice applies the kit's coefficient at all (about -2300 ppm/K).
 .include circuits/tia_channel.spice
 Vdd vdd 0 {vdd}
 Vel el 0 0

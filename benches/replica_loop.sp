@@ -1,7 +1,9 @@
-replica_loop: return ratio of the replica loop, broken at vctrl's driver (Middlebrook)
-* The channel's leaves are wired as in circuits/tia_channel.spice, but the replica block's OTA
-* output vo (driver side) and vctrl (load side: filter capacitor, replica gates, RF's gate
-* network) are joined by a 0 V probe source. measure/loopgain.py reads replica_loop.dat.
+replica_loop: return ratio of the replica loop, broken at vctrl
+* ------------------------------------------------------------------------------------------
+* replica_loop.sp: replica-loop gain by double injection at vctrl
+* ------------------------------------------------------------------------------------------
+* The channel is wired as circuits/tia_channel.spice, with the core's OTA output vo joined to
+* vctrl through a 0 V probe; a test keeps the two wirings equal.
 .include circuits/tia_channel.spice
 .param vac=1 iac=0
 .subckt tia_channel_lr in out iref pd vdd vss vctrl vo

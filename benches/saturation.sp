@@ -1,8 +1,9 @@
-saturation: every OTA and level-shift follower device of the replica loop in saturation
-* Operating point of the whole channel at the corner; per device the margin |V_DS| - |V_DSAT|
-* (the kit model's vdss); sat_margin_mv is the least over the OTA pair, its tail, its mirror
-* load and the two followers with their sources (design review R4); each device's margin is
-* listed after the figure.
+saturation: replica OTA and follower devices in saturation
+* ------------------------------------------------------------------------------------------
+* saturation.sp: V_DS - V_DSAT of the OTA and followers
+* ------------------------------------------------------------------------------------------
+* sat_margin_mv is the least margin over the pair, tail, load and the two followers with
+* their sources, at the corner's operating point; each device's margin is listed.
 .include circuits/tia_channel.spice
 Vdd vdd 0 {vdd}
 Vel el 0 0

@@ -1,9 +1,9 @@
-tia_loop: return ratio of the shunt-feedback loop, Middlebrook double injection at fb
-* The channel's leaves are wired as in circuits/tia_channel.spice, with the loop follower's
-* output (fbs, driver side) and fb (load side: RF, the gate divider, the buffer) joined by a
-* 0 V probe source, so the bias is not moved. Run 1 injects a voltage (Tv = -v(fbs)/v(fb)),
-* run 2 a current into fb (Ti); T = (Tv Ti - 1)/(Tv + Ti + 2). measure/loopgain.py reads
-* tia_loop.dat and prints pm_deg and ugf_mhz.
+tia_loop: return ratio of the shunt loop, broken at fb
+* ------------------------------------------------------------------------------------------
+* tia_loop.sp: shunt-loop gain by double injection at fb
+* ------------------------------------------------------------------------------------------
+* The channel is wired as circuits/tia_channel.spice, with the loop follower driving fbs and a
+* 0 V probe from fbs to fb, so the bias does not move; a test keeps the two wirings equal.
 .include circuits/tia_channel.spice
 .param vac=1 iac=0
 .subckt tia_channel_lb in out iref pd vdd vss fb fbs

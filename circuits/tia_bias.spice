@@ -1,32 +1,10 @@
-* tia_bias: bias block of the TIA channel. One 20 uA reference in, filtered gate lines out.
-*
-* Ports: iref (20 uA into a diode-connected hv NMOS unit, pin at about 1.0 V)
-*        pd   (1.2 V logic, high = off; drives NMOS gates only)
-*        vbp  (gate line of hv PMOS sources, unit 4u/1u at 20 uA; filtered, referred to vdd)
-*        vbpc (gate line of hv PMOS cascodes under those sources, about vdd - 1.9 V: keeps the
-*              source unit's V_SD at 0.41 to 0.49 V over the corners)
-*        vbn  (gate line of hv NMOS sinks, unit 2u/1u at 20 uA; filtered)
-*        vbnc (core cascode gate: replica stack V_GS(hv 0.7u/0.5u) + V_GS(lv 1u/0.13u) at 20 uA)
-*        vhold (level for the TIA input while powered down, about 0.5 to 0.56 V; nA source)
-*        vdd, vss
-*
-* Structure: iref diode -> cascoded NMOS legs -> PMOS diodes (vbp_r at 100 uA, vbpc_r at
-* 60 uA) -> PMOS mirror legs (vbn diode at 60 uA, vbnc stack at 20 uA). vbp and vbn are
-* filtered by rhigh (about 500 kohm) and cap_cmim (about 2 pF): corner near 0.1 MHz. A self-timed
-* one-shot after pd falls (node t ramps on a cap; x = not t, bpn = low while x is high) shorts
-* both filter resistors for 0.17 to 0.24 us, so the lines settle within 1 % in under 0.15 us.
-* Ratings at vdd = 3.6 V: no device may see more than 3.3 V on any terminal pair, so every leg
-* that can fall to vss while its other end sits near vdd (power-down) is cascoded by a device
-* whose gate is vmid (about vdd / 2), tapped from an always-on subthreshold stack (tens of nA)
-* that also makes vhold. The one-shot's low level for the PMOS bypass gate (bpn) is clamped
-* by three PMOS diodes to vdd - 2.3 to 2.6 V, and its high level for the NMOS bypass gate (x)
-* by three NMOS diodes to 2.6 to 2.9 V. Nodes that rise towards vdd in pd and carry an NMOS
-* drain (vbp_r, vbpc_r, bpn) are held below 3.3 V by subthreshold keepers (gate at vhold).
-* Power-down: pd shorts the iref diode (every mirror stops from its NMOS side), pulls vbn,
-* vbnc and the one-shot nodes to vss; PMOS diodes and lines relax towards vdd.
+* ------------------------------------------------------------------------------------------
+* tia_bias.spice: reference mirrors, filtered gate lines, wake one-shot
+* ------------------------------------------------------------------------------------------
 .subckt tia_bias iref pd vbp vbpc vbn vbnc vhold vdd vss
 
-*** always-on stack: vmid (cascode gates, about 0.45 vdd) and vhold (about V_GS of the input)
+* --- always-on stack -----------------------------------------------------------------------
+* vmid (cascode gates, about 0.45 vdd) and vhold (about V_GS of the input)
 * three long hv PMOS diodes, each in its own n-well (bulk = source: equal drops, no body
 * effect), over two long lv NMOS diodes: 10 nA (ss_cold) to 130 nA (ff_hot); vhold = the
 * upper lv diode's gate, 0.50 to 0.56 V over the corners (lv Vt and stack current compensate)
@@ -41,7 +19,8 @@ XQ5 qh   qh   vss  vss  sg13_lv_nmos w=0.3u l=8u
 XCMt vdd vmid cap_cmim w=18u l=18u
 XCMb vmid vss cap_cmim w=19u l=19u
 
-*** reference: the iref unit diode (N_u density, 20 uA at V_GS about 1.04 V). All NMOS
+* --- reference -----------------------------------------------------------------------------
+* the iref unit diode (N_u density, 20 uA at V_GS about 1.04 V). All NMOS
 * cascodes run at 2.5 uA/um (L = 0.5 um), near weak inversion: V_GS close to Vt, so the
 * diodes' and legs' V_DS = vmid - V_GS stays 0.5 to 0.75 V over the corners
 * the diode is cascoded (gate vmid) so that its V_DS (about 0.5 V) matches its legs' and the
@@ -51,7 +30,8 @@ XN0c iref vmid n0c vss sg13_hv_nmos w=8u l=0.6u
 * pd: short the diode's gate to vss: every NMOS mirror leg stops
 XNpd0 iref pd vss vss sg13_hv_nmos w=4u l=0.6u
 
-*** vbp: PMOS diode of 5 P_u at 100 uA (5 x gm: low line noise before the filter, fast wake)
+* --- vbp -----------------------------------------------------------------------------------
+* PMOS diode of 5 P_u at 100 uA: low line noise before the filter, fast wake
 XN1  n1c iref vss vss sg13_hv_nmos w=10u l=1u ng=5
 * cascode at vmid: in pd (drain near vdd) it keeps XN1's V_DS below about 1 V
 XN1c vbp_r vmid n1c vss sg13_hv_nmos w=40u l=0.6u ng=4
@@ -69,7 +49,8 @@ XPS1 vbp_r bpn vbp vdd sg13_hv_pmos w=10u l=0.5u
 Cw_vbp_r vbp_r vss 5f $ wire load (est.)
 Cw_vbp vbp vss 30f $ wire load (est.)
 
-*** vbpc: PMOS diode at 60 uA with a lower density than P_u: V_SG about 1.9 V (tt)
+* --- vbpc ----------------------------------------------------------------------------------
+* PMOS diode at 60 uA with a lower density than P_u: V_SG about 1.9 V (tt)
 XN3  n3c iref vss vss sg13_hv_nmos w=6u l=1u ng=3
 XN3c vbpc_r vmid n3c vss sg13_hv_nmos w=24u l=0.6u ng=3
 XN3k n3c vhold vss vss sg13_hv_nmos w=0.3u l=6u
@@ -81,7 +62,8 @@ XCF3 vbpc vdd cap_cmim w=10u l=10u
 XDP  vdd vbpc vdd vdd sg13_hv_pmos w=40u l=10u ng=4
 Cw_vbpc vbpc vss 30f $ wire load (est.)
 
-*** vbn: NMOS diode of 3 N_u at 60 uA, fed by 3 P_u from vbp_r under a vmid cascode
+* --- vbn -----------------------------------------------------------------------------------
+* NMOS diode of 3 N_u at 60 uA, fed by 3 P_u from vbp_r under a vmid cascode
 * the cascode sits in its own n-well (bulk = source): in pd its drain falls to vss, and a
 * vdd well would put 3.6 V across the drain junction
 XP2  n2c vbp_r vdd vdd sg13_hv_pmos w=12u l=1u ng=3
@@ -99,20 +81,22 @@ XNS2 vbn_r x vbn vss sg13_hv_nmos w=4u l=0.6u
 Cw_vbn_r vbn_r vss 5f $ wire load (est.)
 Cw_vbn vbn vss 30f $ wire load (est.)
 
-*** vbnc: replica of the core's input stack at 20 uA: hv 0.7u/0.5u diode over lv 1u/0.13u diode
+* --- vbnc ----------------------------------------------------------------------------------
+* replica of the core's input stack at the core's density, 100 uA: hv diode over lv diode,
+* five times the first cut's current so vbnc leads the load at the pd release
 XP4  n4c vbp_r vdd vdd sg13_hv_pmos w=20u l=1u ng=2
 XP4c vbnc_r vmid n4c n4c sg13_hv_pmos w=20u l=0.5u ng=2
 XN4  vbnc_r vbnc_r n4m vss sg13_hv_nmos w=4u l=0.6u
 XN5  n4m n4m vss vss sg13_lv_nmos w=5u l=0.13u
 XNpd4 vbnc_r pd vss vss sg13_hv_nmos w=1u l=0.6u
-* light filter: rhigh about 30 kohm with 0.15 pF: corner near 30 MHz with the stack's 1/gm
+* light filter, about 12 kohm; in pd the line falls through it, after the xo clamp is on
 XRF4 vbnc_r vbnc vss rhigh w=0.5u l=4u
 XCF4 vbnc vss cap_cmim w=10u l=10u
 * decoupling at the core's cascode gates: about 2 pF each of hv gate oxide
 XDN  vss vbnc vss vss sg13_hv_nmos w=40u l=10u ng=4
 Cw_vbnc vbnc vss 20f $ wire load (est.)
 
-*** wake one-shot
+* --- wake one-shot -------------------------------------------------------------------------
 * t: ramps on CT from a small PMOS source (about 1.5 uA) once vbp_r is up; held at vss in pd;
 * clamped by two NMOS diodes near 1.5 V (no gate above its rating)
 XPT  ntc vbp_r vdd vdd sg13_hv_pmos w=1u l=4u

@@ -103,15 +103,15 @@ XMD  ar   vctrl ar  vss  sg13_hv_nmos w=1.2u l=10u
 
 * --- reference ----------------------------------------------------------------------------
 * zero-TC string: rppd 13.5 x the rhigh segment; 2I through Rref = RF / 4
-XRH  ar   r0   vss  rhigh w=0.5u l=6.15u
-XRP1 r0   r1   vss  rppd  w=0.5u l=59.75u
-XRP2 r1   r2   vss  rppd  w=0.5u l=59.75u
-XRP3 r2   r3   vss  rppd  w=0.5u l=59.75u
-XRP4 r3   r4   vss  rppd  w=0.5u l=59.75u
-XRP5 r4   r5   vss  rppd  w=0.5u l=59.75u
-XRP6 r5   r6   vss  rppd  w=0.5u l=59.75u
-XRP7 r6   r7   vss  rppd  w=0.5u l=59.75u
-XRP8 r7   b    vss  rppd  w=0.5u l=59.75u
+XRH  ar   r0   vss  rhigh w=0.5u l=6u
+XRP1 r0   r1   vss  rppd  w=0.5u l=58.25u
+XRP2 r1   r2   vss  rppd  w=0.5u l=58.25u
+XRP3 r2   r3   vss  rppd  w=0.5u l=58.25u
+XRP4 r3   r4   vss  rppd  w=0.5u l=58.25u
+XRP5 r4   r5   vss  rppd  w=0.5u l=58.25u
+XRP6 r5   r6   vss  rppd  w=0.5u l=58.25u
+XRP7 r6   r7   vss  rppd  w=0.5u l=58.25u
+XRP8 r7   b    vss  rppd  w=0.5u l=58.25u
 
 * --- level shift -------------------------------------------------------------------------
 * followers in their own n-wells lift a and ar about 1.2 V into the pair's range
@@ -125,8 +125,9 @@ XPFR vss  ar   sar  sar  sg13_hv_pmos w=4u   l=8u
 * a drives the diode side: vctrl up, replica down, a down, vo down
 XNA  da   sa   tail vss  sg13_hv_nmos w=10u  l=4u
 XNR  vo   sar  tail vss  sg13_hv_nmos w=10u  l=4u
-* 2 units of vbn, 40 uA: sized with the filter for a 1 MHz UGF
-XNT  tail vbn  vss  vss  sg13_hv_nmos w=4u   l=1u
+* 1.5 units of vbn, 30 uA: a UGF near 1 MHz with the filter, and the load's V_DSAT low enough
+* for vctrl at ss, low passives, 70 C, 3.0 V
+XNT  tail vbn  vss  vss  sg13_hv_nmos w=3u   l=1u
 * wide load: low V_DSAT so vo reaches 2.8 V at 3.0 V supply
 XPLA da   da   vdd  vdd  sg13_hv_pmos w=40u  l=2u  ng=4
 XPLR vo   da   vdd  vdd  sg13_hv_pmos w=40u  l=2u  ng=4

@@ -26,6 +26,7 @@ XCBS6  fb   gi   cap_cmim w=5.3u l=5.3u
 XCBS7  fb   gi   cap_cmim w=5.3u l=5.3u
 XCBS8  fb   gi   cap_cmim w=5.3u l=5.3u
 XCBS9  fb   gi   cap_cmim w=5.3u l=5.3u
+XCBS10 fb   gi   cap_cmim w=5.3u l=5.3u
 XCBG1  gi   b    cap_cmim w=5.3u l=5.3u
 XCBG2  gi   b    cap_cmim w=5.3u l=5.3u
 XCBG3  gi   b    cap_cmim w=5.3u l=5.3u

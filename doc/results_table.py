@@ -1,74 +1,91 @@
 #!/usr/bin/env python3
-"""Writes the README's table of results from a sign-off run.
-
-Reads the locked rows (signoff/tia.limits.toml) and the project's own rows (signoff/tia.toml),
-the run's figures (build/signoff/tia/spec/values.csv, left by `signoff run signoff/tia.toml`)
-and the pending list (signoff/pending), and prints a Markdown table: each row with its limit,
-its figure at tt, its worst figure over the corners and samples, and met / pending / stretch.
-Usage: python3 docs/results_table.py [RUN_LABEL]   (the label names the run in the heading)
-"""
+# ------------------------------------------------------------------------------------------
+# results_table.py: README results table from one sign-off run
+# ------------------------------------------------------------------------------------------
+# Reads the rows of each configuration, the figures that `signoff run` left in
+# build/signoff/NAME/spec/values.csv and signoff/pending, and prints a Markdown table.
 import csv
 import os
 import sys
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+CONFIGS = {
+    "tia": ["signoff/tia.limits.toml", "signoff/tia.toml"],
+    "tia_schematic": ["signoff/tia_schematic.toml"],
+    "tia_core": ["signoff/tia_core.toml"],
+}
 
 
-def rows():
+def rows(files):
     out = []
-    for f in ("signoff/tia.limits.toml", "signoff/tia.toml"):
-        with open(os.path.join(ROOT, f), "rb") as fh:
-            out += tomllib.load(fh).get("spec", [])
+    for name in files:
+        with open(os.path.join(ROOT, name), "rb") as f:
+            out += tomllib.load(f).get("spec", [])
     return out
 
 
-def limit_text(r):
-    lo, hi, u = r.get("min"), r.get("max"), r.get("unit", "")
-    if lo is not None and hi is not None:
-        return f"{lo} to {hi} {u}"
-    return (f">= {lo} {u}" if lo is not None else f"<= {hi} {u}").strip()
+def limit_text(row):
+    low, high, unit = row.get("min"), row.get("max"), row.get("unit", "")
+    if low is not None and high is not None:
+        return f"{low} to {high} {unit}"
+    return (f">= {low} {unit}" if low is not None else f"<= {high} {unit}").strip()
 
 
-def worst(r, vals):
-    lo, hi = r.get("min"), r.get("max")
-    if not vals:
+def worst(row, values):
+    low, high = row.get("min"), row.get("max")
+    if not values:
         return None
-    if lo is not None and hi is not None:        # the value farthest outside, or nearest a bound
-        return max(vals, key=lambda v: max((lo - v) / lo, (v - hi) / hi))
-    return min(vals) if lo is not None else max(vals)
+    if low is not None and high is not None:
+        return max(values, key=lambda v: max((low - v) / low, (v - high) / high))
+    return min(values) if low is not None else max(values)
+
+
+def figures(config):
+    path = os.path.join(ROOT, "build", "signoff", config, "spec", "values.csv")
+    if not os.path.isfile(path):
+        sys.exit(f"results_table: {path} is missing: run `signoff run signoff/{config}.toml`")
+    out = {}
+    with open(path) as f:
+        for record in csv.DictReader(f):
+            out.setdefault(record["row"], []).append(
+                (record["where"], float(record["value"]), record["netlist"]))
+    return out
+
+
+def netlist_kind(config):
+    """'extracted core' where the run simulated the drawn core's extraction, else 'schematic'."""
+    path = os.path.join(ROOT, "build", "signoff", config, "netlists", "tia_core.spice")
+    if os.path.isfile(path) and "extracted" in open(path).readline():
+        return "extracted core, the rest schematic"
+    return "schematic"
 
 
 def main():
-    label = sys.argv[1] if len(sys.argv) > 1 else "the last sign-off run"
-    path = os.path.join(ROOT, "build/signoff/tia/spec/values.csv")
-    if not os.path.isfile(path):
-        sys.exit(f"results_table: {path} is missing: run `signoff run signoff/tia.toml` first")
-    vals = {}
-    with open(path) as fh:
-        for rec in csv.DictReader(fh):
-            vals.setdefault(rec["row"], []).append((rec["where"], float(rec["value"]), rec["netlist"]))
-    pend = open(os.path.join(ROOT, "signoff/pending")).read()
-    print(f"| row | limit | at tt | worst (where) | status | source |")
+    run = sys.argv[1] if len(sys.argv) > 1 else "the last sign-off run"
+    pending = open(os.path.join(ROOT, "signoff", "pending")).read().split()
+    print("| row | limit | at tt | worst (where) | status | source |")
     print("|---|---|---|---|---|---|")
-    for r in rows():
-        n = r["name"]
-        v = vals.get(n, [])
-        tt = [x for w, x, _ in v if w == "tt"]
-        wv = worst(r, [x for _, x, _ in v])
-        where = next((w for w, x, _ in v if x == wv), "")
-        src = sorted({s for _, _, s in v}) or ["none"]
-        if r.get("stretch"):
-            st = "stretch (gates nothing)"
-        elif f"tia:spec:{n} " in pend or f"tia:spec:{n}\t" in pend:
-            st = "pending"
-        elif not v:
-            st = "not measured"
-        else:
-            st = "met"
-        fmt = lambda x: f"{x:.4g}" if x is not None else "-"
-        print(f"| {n} | {limit_text(r)} | {fmt(tt[0] if tt else None)} | {fmt(wv)} ({where}) "
-              f"| {st} | {', '.join(src)}, {label} |")
+    for config, files in CONFIGS.items():
+        values = figures(config)
+        for row in rows(files):
+            name = row["name"]
+            found = values.get(name, [])
+            typical = [v for where, v, _ in found if where == "tt"]
+            bad = worst(row, [v for _, v, _ in found])
+            where = next((w for w, v, _ in found if v == bad), "")
+            sources = [netlist_kind(config)] if found else ["none"]
+            if row.get("stretch"):
+                state = "stretch, gates nothing"
+            elif f"{config}:spec:{name}" in pending:
+                state = "pending"
+            elif not found:
+                state = "not measured"
+            else:
+                state = "met"
+            text = lambda v: f"{v:.4g}" if v is not None else "-"
+            print(f"| {name} | {limit_text(row)} | {text(typical[0] if typical else None)} | "
+                  f"{text(bad)} ({where}) | {state} | {', '.join(sources)}, {run} |")
 
 
 if __name__ == "__main__":
