@@ -1,6 +1,9 @@
 ac: small-signal transimpedance |v(out)/i(element)| from 100 kHz to 500 MHz
-* zt15_mohm at 15 MHz; peaking_db: the highest |Zt| above 100 kHz over its 100 kHz value;
-* bw_mhz: the first fall through the 100 kHz value less 3 dB.
+* ------------------------------------------------------------------------------------------
+* ac.sp: transimpedance, bandwidth and peaking
+* ------------------------------------------------------------------------------------------
+* bw_mhz is the first fall through the 100 kHz value less 3 dB; peaking_db the highest |Zt|
+* above 100 kHz over that value.
 .include circuits/tia_channel.spice
 Vdd vdd 0 {vdd}
 Vel el 0 0

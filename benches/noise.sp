@@ -1,8 +1,9 @@
 noise: input-referred current noise from .noise, power-averaged over 10 to 20 MHz
-* Input-referred to the element current source Iel (the source itself is noiseless here, so
-* the figure excludes it). in_fa: sqrt of the mean of inoise^2 over 10 to 20 MHz (linear
-* grid), fA/rtHz; in_int_na: the noise integrated over the band, nA rms. The three largest
-* contributors at 15 MHz are listed after the figures.
+* ------------------------------------------------------------------------------------------
+* noise.sp: input-referred noise and its largest contributors
+* ------------------------------------------------------------------------------------------
+* Referred to the element source Iel, which is itself noiseless, so the figure excludes it;
+* in_fa is the rms over a linear 10 to 20 MHz grid, in_int_na the band's integral.
 .include circuits/tia_channel.spice
 Vdd vdd 0 {vdd}
 Vel el 0 0

@@ -1,10 +1,8 @@
-"""Tests of measure/stress.py (device terminal-pair voltages) on records with known answers.
-
-Synthetic netlists and ngspice ASCII raw records are written at test time into pytest's tmp
-folder (uneven time steps, fixed seeds); tests/cases/stress_small.* is one real ngspice 45
-record with the deck that made it. Run: python3 -m pytest -q tests/test_stress.py
-"""
-
+# ------------------------------------------------------------------------------------------
+# test_stress.py: stress check on records with known answers
+# ------------------------------------------------------------------------------------------
+# Synthetic netlists and ASCII raw records are written into pytest's tmp folder (uneven time
+# steps, fixed seeds); tests/cases/stress_small.* is one real ngspice 45 record with its deck.
 import os
 import subprocess
 import sys
