@@ -38,8 +38,9 @@ the test or run that would fail if it came back.
      - At the kit's 0.3 um minimum width C_G is about 55 fF, where a C_G / 6 bridge resonates,
        so the gate is driven at alpha (about 0.52) of the fb swing by a cap_cmim divider built
        from one unit (failures 1, 2 and 34).
-     - Rows ``peaking`` and ``tia_loop_stability``; the layout fault ``divider_top_plate``
-       (the divider's top plate on vss), caught by LVS and by ``peaking``.
+     - Rows ``peaking`` and ``tia_loop_stability``; the layout fault ``divider_tab_on_gi``
+       (the upper capacitor's tab drawn to the gate node), caught by LVS in
+       ``signoff/tia_core.toml``.
    * - R2
      - Compression at 340 to 370 nA pp at ss_cold with the triode ceiling left out.
      - serious
@@ -62,7 +63,8 @@ the test or run that would fail if it came back.
      - serious
      - Mirrors switch off from their NMOS side, vctrl never parks at vdd, and every mended case
        of R9 below.
-     - Own rows ``stress_hv``, ``stress_hv_length`` and ``stress_lv``.
+     - Own rows ``stress_hv``, ``stress_hv_length`` and ``stress_lv``; the circuit fault
+       ``drop_release_clamps`` (the replica's release clamps left out), caught by ``stress_hv``.
    * - R6
      - The replica loop's right-half-plane zero and a slow wake.
      - serious
@@ -85,7 +87,7 @@ the test or run that would fail if it came back.
      - Every hv NMOS at 0.6 um or longer and every hv PMOS at 0.5 um or longer; the check
        holds gate pairs and drain-source to 3.3 V and leaves junctions out (12 V junction,
        5.3 V BVDSS); the release and entry transients mended (failures 27 to 33).
-     - Own rows ``stress_hv`` (3.276 V worst, ff_hot), ``stress_hv_length`` and
+     - Own rows ``stress_hv`` (3.27 V worst, ff_cold, signoff run of 2026-12-23 03:20), ``stress_hv_length`` and
        ``stress_lv``; ``tests/test_stress.py`` covers each rule.
    * - R10
      - The capacitors alone exceed the element's footprint.

@@ -1218,6 +1218,17 @@ def riser(cell, x, y0, y1):
     rect(cell, METAL4, x - 0.2, y0, x + 0.2, y1)
 
 
+def dogleg(cell, x0, x1, track, y0, y1):
+    """Metal4 up from a Metal2 pad at (x0, y0), Metal3 across at track, Metal4 up to (x1, y1)."""
+    join_stack(cell, x0, y0, 2, 4)
+    rect(cell, METAL4, x0 - 0.2, y0, x0 + 0.2, track)
+    join_stack(cell, x0, track, 3, 4)
+    rect(cell, METAL3, min(x0, x1) - 0.2, track - 0.2, max(x0, x1) + 0.2, track + 0.2)
+    join_stack(cell, x1, track, 3, 4)
+    rect(cell, METAL4, x1 - 0.2, track, x1 + 0.2, y1)
+    join_stack(cell, x1, y1, 2, 4)
+
+
 def draw_tia_core(kit):
     top = gdstk.Cell("tia_core")
     top.add(gdstk.Reference(draw_tia_replica(kit), (0, 0)))
@@ -1242,23 +1253,10 @@ def draw_tia_core(kit):
     join_stack(top, 6.8, cs_pad_y, 3, 4)
     rect(top, METAL3, 2.0, cs_pad_y - 0.2, 7.0, cs_pad_y + 0.2)
     join_stack(top, 2.0, cs_pad_y, 2, 3)
-    vbp_y = CS_TOP - 1.6                                           # vbp
-    join_stack(top, 3.84, pad_y, 2, 4)
-    rect(top, METAL4, 3.64, pad_y, 4.04, vbp_y)
-    join_stack(top, 3.84, vbp_y, 3, 4)
-    rect(top, METAL3, 3.64, vbp_y - 0.2, 38.5, vbp_y + 0.2)
-    join_stack(top, 38.3, vbp_y, 3, 4)
-    rect(top, METAL4, 38.1, vbp_y, 38.5, cs_pad_y)
-    join_stack(top, 38.3, cs_pad_y, 2, 4)
-    vss_y = CS_TOP - 2.6                                           # vss
-    join_stack(top, 8.79, pad_y, 2, 4)
-    rect(top, METAL4, 8.59, pad_y, 8.99, vss_y)
-    join_stack(top, 8.79, vss_y, 3, 4)
-    rect(top, METAL3, 8.59, vss_y - 0.2, 41.1, vss_y + 0.2)
-    join_stack(top, 40.9, vss_y, 3, 4)
+    dogleg(top, 3.84, 38.3, CS_TOP - 1.6, pad_y, cs_pad_y)          # vbp
+    dogleg(top, 8.79, 40.9, CS_TOP - 2.6, pad_y, cs_pad_y)          # vss
     body_y = RF_Y + 29.0                                           # the line's body
-    rect(top, METAL4, 40.7, body_y - 0.2, 41.1, cs_pad_y)
-    join_stack(top, 40.9, cs_pad_y, 2, 4)
+    rect(top, METAL4, 40.7, body_y - 0.2, 41.1, CS_TOP - 2.6)
     rf_b = RF_X + RF_WIDTH - 0.5
     rect(top, METAL4, 40.7, body_y - 0.2, rf_b + 0.2, body_y + 0.2)
     join_stack(top, rf_b, body_y, 2, 4)

@@ -1,18 +1,20 @@
 # jolrange_tia: receive channel of a forward-looking IVUS chip (IHP SG13G2)
 
 jolrange_tia is one receive channel of a forward-looking intravascular ultrasound ring on IHP
-SG13G2: a shunt-feedback transimpedance amplifier of 1 Mohm at 15 MHz over the 10 to 20 MHz
-imaging band, sitting under one 70 um x 140 um CMUT element. Its feedback resistance is a
-long-channel triode sg13_hv NMOS (8 series instances of 0.3 um x 5 um) whose gate is held by a
-replica loop against a zero-TC on-chip reference, so the transimpedance is untrimmed over
-process, 3.0 to 3.6 V and 0 to 70 C. The line's distributed gate (about 55 fF) is driven at
-about half the output swing by a capacitive divider, which flattens the feedback and
-linearises the triode law. Supply 3.0 to 3.6 V; power-down from 1.2 V logic.
+SG13G2. It is a shunt-feedback transimpedance amplifier of 1 Mohm at 15 MHz over the 10 to 20 MHz
+imaging band, and it sits under one 70 um x 140 um CMUT element. Its feedback resistance is a
+long-channel triode sg13_hv NMOS (8 series units of 0.3 um x 5 um), whose gate is held by a replica
+loop against a zero-TC on-chip reference, so the transimpedance is untrimmed over process, 3.0 to
+3.6 V and 0 to 70 C. The line's distributed gate (about 55 fF) is driven at about half of the
+output swing by a capacitive divider, which flattens the feedback and linearises the triode law.
+Power-down comes from 1.2 V logic.
+
+## 1. Block diagram
 
 ```
    element bias (bench)                                   vctrl (held by the replica loop)
         |                              +------------------------------------------+
-      150 fF      +-- RF: 8 x sg13_hv NMOS 0.3/5 um, gate divider (alpha ~0.54) --+--+
+      150 fF      +-- RF: 8 x sg13_hv NMOS 0.3/5 um, gate divider (alpha ~0.52) --+--+
  i_el -->||       |                                                           |      |
  ---------+-- in -+--> tia_cs: lv NMOS in, hv NMOS cascode, hv PMOS cascode --xo--> tia_sf --+-- fb
           |       |    load, RL and Cx set gain and pole                             |       |
@@ -21,81 +23,135 @@ linearises the triode law. Supply 3.0 to 3.6 V; power-down from 1.2 V logic.
          vss   tia_replica: replica pair of RF's line, rhigh+rppd reference, 5T OTA on level-
                shift followers, vctrl filter, power-down hold  ----> vctrl
   iref (20 uA) --> tia_bias: mirrors, filtered gate lines, wake bypass, power-down, vhold
-  pd (1.2 V)  ---> tia_bias, tia_cs, tia_replica
+  pd (1.2 V)  ---> tia_bias, tia_cs, tia_replica, tia_sf
 ```
 
-Ports of `tia_channel`: `in out iref pd vdd vss`. Leaves, one a file in circuits/: tia_cs,
-tia_sf, tia_rf, tia_replica, tia_bias, tia_buf; circuits/tia_channel.spice joins them.
+The channel `tia_channel` has the ports listed in the following table.
 
-## Results
+| port | direction | function |
+|---|---|---|
+| in | input | element bottom electrode; its DC is set inside, the element bias is the bench's |
+| out | output | buffer output, drives 2 pF, DC 1.7 to 2.0 V |
+| iref | input | 20 uA into the pin |
+| pd | input | power-down, active high, 1.2 V logic |
+| vdd, vss | supply | 3.0 to 3.6 V, 0 V |
 
-Rows of the specification (locked) and of the project (stress, wake after an active spell,
-reference, saturation), from the sign-off run of 2026-12-22 23:11, schematic:
+The leaves are one subcircuit a file in circuits/: tia_bias, tia_cs, tia_sf, tia_rf, tia_replica
+and tia_buf. tia_cs, tia_rf and tia_replica are drawn as one cell, tia_core
+(circuits/tia_core.spice joins them, layout/tia_core.py draws them), and
+circuits/tia_channel.spice joins tia_core with the bias block, the loop follower and the buffer.
+
+## 2. Results
+
+The following table gives every row of the specification (locked in signoff/tia.limits.toml)
+and the project's own rows, with the worst figure over the five corners and, for transimpedance
+and bandwidth, over 20 fixed-seed mismatch samples at each corner. The source column says
+whether the drawn core was simulated from its extraction (capacitance) or every block from its
+schematic. The table is written by doc/results_table.py from the sign-off run named in it.
 
 | row | limit | at tt | worst (where) | status | source |
 |---|---|---|---|---|---|
-| function_typical | 0.75 to 1.3 Mohm | 0.9668 | 0.9668 (tt) | met | schematic, signoff run of 2026-12-22 23:11 |
-| function | 0.75 to 1.3 Mohm | 0.9668 | 0.8534 (ff_hot) | met | schematic, signoff run of 2026-12-22 23:11 |
-| transimpedance | 0.75 to 1.3 Mohm | - | 1.046 (tt sample 7) | met | schematic, signoff run of 2026-12-22 23:11 |
-| bandwidth | >= 18 MHz | - | 25.54 (tt sample 7) | met | schematic, signoff run of 2026-12-22 23:11 |
-| peaking | <= 2 dB | 0.6616 | 0.6616 (tt) | met | schematic, signoff run of 2026-12-22 23:11 |
-| tia_loop_stability | >= 45 deg | 67.96 | 67.96 (tt) | met | schematic, signoff run of 2026-12-22 23:11 |
-| replica_loop_stability | >= 50 deg | 89.16 | 73.59 (ss_cold) | met | schematic, signoff run of 2026-12-22 23:11 |
-| noise | <= 300 fA/rtHz | 184 | 203.6 (ff_hot) | met | schematic, signoff run of 2026-12-22 23:11 |
-| noise_stretch | <= 200 fA/rtHz | 184 | 203.6 (ff_hot) | stretch (gates nothing) | schematic, signoff run of 2026-12-22 23:11 |
-| compression | >= 400 nA pp | 1302 | 899.7 (ss_hot) | met | schematic, signoff run of 2026-12-22 23:11 |
-| thd_stretch | <= -40 dBc | -42.72 | -32.09 (ss_cold) | stretch (gates nothing) | schematic, signoff run of 2026-12-22 23:11 |
-| dynamic_range | >= 40 dB | - | - () | pending | none, signoff run of 2026-12-22 23:11 |
-| model_agreement | <= 1.5 dB | - | - () | pending | none, signoff run of 2026-12-22 23:11 |
-| supply_active | <= 4.5 mA | 3.31 | 3.31 (tt) | met | schematic, signoff run of 2026-12-22 23:11 |
-| supply_powerdown | <= 5 uA | 0.7374 | 1.136 (ff_hot) | met | schematic, signoff run of 2026-12-22 23:11 |
-| wake | <= 2 us | 0.9333 | 1.4 (ss_cold) | met | schematic, signoff run of 2026-12-22 23:11 |
-| stress_hv | <= 3.3 V | 3.308 | 3.61 (ff_hot) | pending | schematic, signoff run of 2026-12-22 23:11 |
-| stress_lv | <= 1.32 V | 1.2 | 1.32 (ff_cold) | met | schematic, signoff run of 2026-12-22 23:11 |
-| wake_after_active | <= 2 us | 0.8 | 1.067 (ss_cold) | met | schematic, signoff run of 2026-12-22 23:11 |
-| reference_tc | -300 to 300 ppm/K | -12.07 | 16.3 (ff_cold) | met | schematic, signoff run of 2026-12-22 23:11 |
-| reference_tc_applied | <= -1500 ppm/K | -2266 | -2266 (ff_cold) | met | schematic, signoff run of 2026-12-22 23:11 |
-| saturation | >= 0 mV | 378.7 | 187 (ss_hot) | met | schematic, signoff run of 2026-12-22 23:11 |
+| function_typical | 0.75 to 1.3 Mohm | 1.07 | 1.07 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| function | 0.75 to 1.3 Mohm | 1.07 | 1.098 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| transimpedance | 0.75 to 1.3 Mohm | - | 1.142 (ss_cold sample 13) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| bandwidth | >= 18 MHz | - | 20.32 (ss_hot sample 9) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| peaking | <= 2 dB | 1.249 | 1.249 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| tia_loop_stability | >= 45 deg | 65.95 | 65.95 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| replica_loop_stability | >= 50 deg | 88.59 | 70.13 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| noise | <= 300 fA/rtHz | 188.7 | 211.6 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| noise_stretch | <= 200 fA/rtHz | 188.7 | 211.6 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| compression | >= 400 nA pp | 1155 | 821.8 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| thd_stretch | <= -40 dBc | -40.08 | -30.07 (ss_cold) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| dynamic_range | >= 40 dB | - | - () | pending | none, signoff run of 2026-12-23 03:20 |
+| model_agreement | <= 1.5 dB | - | - () | pending | none, signoff run of 2026-12-23 03:20 |
+| supply_active | <= 4.5 mA | 3.267 | 3.267 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| supply_powerdown | <= 5 uA | 1.371 | 2.038 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| wake | <= 2 us | 0.9333 | 1.467 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| wake_after_active | <= 2 us | 0.4667 | 0.7333 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| stress_hv | <= 3.3 V | 3.015 | 3.27 (ff_cold) | met | schematic, signoff run of 2026-12-23 03:20 |
+| stress_hv_length | <= 0 devices | 0 | 0 (tt) | met | schematic, signoff run of 2026-12-23 03:20 |
+| stress_lv | <= 1.32 V | 1.046 | 1.12 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
+| reference_tc | -300 to 300 ppm/K | -15.87 | 12.04 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
+| reference_tc_applied | <= -1500 ppm/K | -2266 | -2266 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
+| saturation | >= 0 mV | 660.6 | 20 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
+| replica_loop_crossing | >= 50 deg | - | 125 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
+| rf_dc | 0.8 to 1.25 Mohm | 0.9611 | 0.8487 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
 
-The table is written by docs/results_table.py from that run's figures (build/signoff/tia/spec/
-values.csv); "at tt" is the nominal typical corner, "worst" the worst over the five corners and,
-for transimpedance and bandwidth, over the 20 fixed-seed mismatch samples, which signoff runs
-at the typical corner. The ac bench at the five corners without mismatch, same run (schematic):
+The ac bench at the five corners without mismatch, same run, gives the figures in the following
+table (drawn core extracted, the rest schematic).
 
 | corner | vctrl (V) | Zt at 15 MHz (Mohm) | bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|
-| tt | 2.324 | 0.972 | 28.2 | 0.66 |
-| ss_cold | 2.317 | 1.032 | 26.4 | 0.58 |
-| ss_hot | 2.522 | 0.982 | 22.2 | 0.51 |
-| ff_cold | 2.174 | 0.858 | 31.1 | 0.64 |
-| ff_hot | 2.425 | 0.860 | 27.6 | 0.66 |
+| tt | 2.300 | 1.076 | 28.1 | 1.25 |
+| ss_cold | 2.300 | 1.110 | 25.9 | 1.02 |
+| ss_hot | 2.503 | 1.018 | 21.5 | 0.84 |
+| ff_cold | 2.150 | 0.955 | 31.4 | 1.21 |
+| ff_hot | 2.389 | 0.964 | 28.0 | 1.22 |
 
-Largest noise contributors at 15 MHz at tt (noise bench, measure/noise_top.py, same run): the
-feedback line about 161 fA/rtHz, the input device about 69, the PMOS load about 44 (total 184).
+With mismatch the transimpedance spans 0.905 Mohm (ff_cold) to 1.142 Mohm (ss_cold), inside the
+0.825 to 1.18 Mohm band that is 10 % inside both limits. The stress rows hold hv devices to the
+process specification's 3.3 V on gate-source, gate-drain, gate-bulk and drain-source, count no
+drain- or source-to-bulk junction (rated 12 V, BVDSS 5.3 V) and fail any hv NMOS under 0.6 um or
+hv PMOS under 0.5 um. The crossings of process, supply, temperature and passives that the five
+corners leave out were run once outside CI, and every row held there (doc/crossings.md); the
+crossing with vctrl highest (ss, low passives, 70 C, 3.0 V) is kept as a corner of
+signoff/tia_schematic.toml, where its saturation margin is 20 mV.
 
-Figures are from ngspice 45 on the kit's models, transistor-level schematic with estimated wire
-loads; no block is drawn yet, so rows the specification holds to the extracted core are met on
-the schematic only, and the model's rows wait for the model. What is not met, or not built, is
-in signoff/pending, which CI prints.
+## 3. Drawn core
 
-## Commands
+tia_core holds the core stage, the feedback line with its divider and the replica loop with its
+OTA, reference string and vctrl filter. It is drawn by one gdstk script from the kit's device
+PCells and wired by hand. The replica's chains use RF's unit in RF's orientation, interleaved
+A B B A with dummies at the row ends; the OTA pair, load and level-shift followers are in
+common-centroid groups; the divider's two capacitors are built from one 5.3 um unit; the vctrl
+filter's MIM sits over its hv MOS capacitors and Cx over the PMOS load. The input pads of the
+core stage and the line face each other, and the input wire is shielded by vss metal.
 
-- Run the channel's benches: `make sim BENCH=ac CORNER=tt` runs one bench at one corner
-  (benches: function, ac, tia_loop, replica_loop, noise, linearity, supply, wake, wake_long,
-  stress, reference, saturation; corners: tt, ss_cold, ss_hot, ff_cold, ff_hot);
-  `make signoff` runs every bench at every corner and judges them.
-- Run the tests: `make check` (pytest of the measurement scripts and the table builder, then
-  `signoff run` on each configuration in signoff/). `make test` runs pytest alone.
-- `make tables` builds the gm/ID tables under build/tables/ that the sizes cite.
+![tia_core](doc/tia_core.png)
+
+The core's figures against its budget and the element are listed in the following table
+(signoff/tia_core.toml, whose run passes DRC, LVS, extraction, its row and its goals).
+
+| figure | value | budget |
+|---|---|---|
+| bounding box | 69.96 um x 84.61 um | |
+| area | 5,919 um2 | at most 6,000 um2 |
+| share of the 70 x 140 um element (9,800 um2) | 60.4 % | the rest for bias, loop follower and buffer |
+| RF at DC set by the replica loop (row rf_dc), extracted | 0.849 (ff_cold) to 1.084 (ss_hot) Mohm | 0.8 to 1.25 Mohm |
+
+The picture is made by doc/render_layout.py (`make layout-png`) from the built GDS.
+
+## 4. Commands
 
 The project needs the machine's tools: ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Python 3
-with numpy (and pytest for the tests), and `signoff`, the project's sign-off command. Only a run
-of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
-failed stands in signoff/pending.
+with numpy (and pytest for the tests), Magic, Netgen and KLayout with its Python module
+($PYTHON_EXE), gdstk from PyPI in a venv over that Python, and `signoff`, the project's sign-off
+command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that all that failed stands in signoff/pending.
 
-## Documents
+| command | what it does |
+|---|---|
+| `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
+| `make test` | pytest of the measurement scripts, the stress check and the bench wiring |
+| `make layout` | builds build/gds/tia_core.gds from layout/tia_core.py |
+| `make sim BENCH=ac CORNER=tt` | one bench at one corner through `signoff sim` |
+| `make crossings` | each block's shortest bench at the corner crossings, recorded in doc/crossings.md |
+| `make tables` | the gm/ID tables under build/tables/ that the sizes cite |
 
-- docs/failures.md: each design failure met so far, its cause and fix.
-- docs/review.md: each design-review finding and the test or run that covers it.
-- The architecture and specification are the project's planning documents (not in this
-  repository); limits are locked in signoff/tia.limits.toml and signoff/corners.toml.
+The configurations are listed in the following table.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/tia.toml | models | the locked rows, with the drawn core extracted and the rest schematic |
+| signoff/tia_core.toml | analog | the drawn core: DRC, LVS, extraction, RF at DC, area |
+| signoff/tia_schematic.toml | models | own rows that read devices inside the core (stress, saturation, reference) on the schematic, and the vctrl-highest crossing |
+
+## 5. Documents
+
+- doc/failures.md: each design failure met so far, its cause and fix.
+- doc/design_review.rst: each design-review finding, its fix and the test or run that covers it.
+- doc/crossings.md: the corner crossings' record, generated by `make crossings`.
+- signoff/pending: what is not met or not built yet, with its reason; CI prints it.
+
+The channel has no logic. The specification's logic fault belongs to the ring controller, which
+is later work.
