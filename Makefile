@@ -38,7 +38,7 @@ signoff: layout
 
 check: test signoff
 
-crossings:
+crossings: layout
 	$(PYTHON) signoff/crossings.py
 
 clean:

@@ -99,7 +99,8 @@ the test or run that would fail if it came back.
    * - R11
      - Transimpedance with mismatch at the corner ends 3 % inside the limit.
      - serious
-     - Follower sources 4u/4u and followers 4u/8u (sigma 3.4 % to 1.5 %), reference re-centred.
+     - Follower sources 4u/4u and followers 4u/8u (sigma 3.4 % to 1.5 % in schematic runs at
+       tt), reference re-centred on the extracted core.
      - Row ``transimpedance`` with 20 samples at every corner, extracted core.
    * - L1
      - The replica's chord error and the OTA offset move Zt.

@@ -48,8 +48,7 @@ def figures(config):
     out = {}
     with open(path) as f:
         for record in csv.DictReader(f):
-            out.setdefault(record["row"], []).append(
-                (record["where"], float(record["value"]), record["netlist"]))
+            out.setdefault(record["row"], []).append((record["where"], float(record["value"])))
     return out
 
 
@@ -68,13 +67,13 @@ def main():
     print("|---|---|---|---|---|---|")
     for config, files in CONFIGS.items():
         values = figures(config)
+        source = netlist_kind(config)
         for row in rows(files):
             name = row["name"]
             found = values.get(name, [])
-            typical = [v for where, v, _ in found if where == "tt"]
-            bad = worst(row, [v for _, v, _ in found])
-            where = next((w for w, v, _ in found if v == bad), "")
-            sources = [netlist_kind(config)] if found else ["none"]
+            typical = [v for where, v in found if where == "tt"]
+            bad = worst(row, [v for _, v in found])
+            where = next((w for w, v in found if v == bad), "")
             if row.get("stretch"):
                 state = "stretch, gates nothing"
             elif f"{config}:spec:{name}" in pending:
@@ -85,7 +84,7 @@ def main():
                 state = "met"
             text = lambda v: f"{v:.4g}" if v is not None else "-"
             print(f"| {name} | {limit_text(row)} | {text(typical[0] if typical else None)} | "
-                  f"{text(bad)} ({where}) | {state} | {', '.join(sources)}, {run} |")
+                  f"{text(bad)} ({where}) | {state} | {source if found else 'none'}, {run} |")
 
 
 if __name__ == "__main__":

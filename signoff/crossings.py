@@ -27,15 +27,24 @@ CROSSINGS = [
 
 # --- benches and the rows they answer -----------------------------------------------------
 BENCHES = ["ac", "tia_loop", "replica_loop", "saturation", "supply", "wake"]
-POST = {"tia_loop": "python3 measure/loopgain.py --file tia_loop.dat",
-        "replica_loop": "python3 measure/loopgain.py --file replica_loop.dat",
-        "wake": "python3 measure/wake.py"}
+SOURCES = ["signoff/tia.limits.toml", "signoff/tia.toml", "signoff/tia_schematic.toml"]
 SCHEMATIC = {"saturation"}
 LEAVES = {True: ["tia_bias", "tia_core", "tia_sf", "tia_buf"],
           False: ["tia_bias", "tia_cs", "tia_sf", "tia_rf", "tia_replica", "tia_buf"]}
 
 
-def config(path, drawn):
+def configured():
+    """Bench definitions and non-stretch rows of the sign-off configurations."""
+    benches, rows = {}, []
+    for name in SOURCES:
+        with open(os.path.join(ROOT, name), "rb") as f:
+            data = tomllib.load(f)
+        benches.update({b["name"]: b for b in data.get("bench", [])})
+        rows += [r for r in data.get("spec", []) if not r.get("stretch")]
+    return benches, rows
+
+
+def config(path, drawn, benches):
     """The crossings as the only corners, with the drawn core extracted or the leaves'
     schematics (the saturation bench reads device operating points inside the core)."""
     name = os.path.splitext(os.path.basename(path))[0]
@@ -49,9 +58,7 @@ def config(path, drawn):
     for bench in BENCHES:
         if (bench in SCHEMATIC) == drawn:
             continue
-        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"']
-        if bench in POST:
-            lines.append(f'post = "{POST[bench]}"')
+        lines += ["[[bench]]"] + [f'{key} = "{value}"' for key, value in benches[bench].items()]
         lines.append("")
     for corner, process, vdd, temp, passives, vlogic, _ in CROSSINGS:
         lines += ["[[corner]]", f'name = "{corner}"', f'process = "{process}"', f"vdd = {vdd}",
@@ -59,14 +66,6 @@ def config(path, drawn):
                   f'hbt = "{passives}"', f"params = {{vlogic = {vlogic}}}", ""]
     with open(path, "w") as f:
         f.write("\n".join(lines))
-
-
-def limits():
-    rows = []
-    for name in ("signoff/tia.limits.toml", "signoff/tia.toml", "signoff/tia_schematic.toml"):
-        with open(os.path.join(ROOT, name), "rb") as f:
-            rows += tomllib.load(f).get("spec", [])
-    return [r for r in rows if not r.get("stretch")]
 
 
 def run(bench, corner, cfg, out):
@@ -93,18 +92,18 @@ def main():
     a = ap.parse_args()
     out = os.path.join(ROOT, "build", "crossings")
     os.makedirs(out, exist_ok=True)
+    benches, rows = configured()
     configs = {}
     for drawn in (True, False):
         path = os.path.join(out, "crossings_extracted.toml" if drawn else
                             "crossings_schematic.toml")
-        config(path, drawn)
+        config(path, drawn, benches)
         configs[drawn] = os.path.relpath(path, ROOT)
 
     jobs = [(b, c[0], configs[b not in SCHEMATIC]) for c in CROSSINGS for b in BENCHES]
     with ThreadPoolExecutor(a.jobs) as pool:
         results = list(pool.map(lambda j: run(*j, out), jobs))
 
-    rows = limits()
     failures = 0
     table = []
     for bench, corner, rc, figures, log in results:

@@ -31,7 +31,7 @@ The channel `tia_channel` has the ports listed in the following table.
 | port | direction | function |
 |---|---|---|
 | in | input | element bottom electrode; its DC is set inside, the element bias is the bench's |
-| out | output | buffer output, drives 2 pF, DC 1.7 to 2.0 V |
+| out | output | buffer output, drives 2 pF; DC 1.709 V (ff_hot) to 2.002 V (ss_cold) in the ac bench of the run of 2026-12-23 03:20, extracted core |
 | iref | input | 20 uA into the pin |
 | pd | input | power-down, active high, 1.2 V logic |
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V |
