@@ -9,7 +9,7 @@ CORNER        ?= tt
 CONFIGS       := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 export OMP_NUM_THREADS := 1
 
-.PHONY: tables layout layout-png sim test signoff check crossings clean
+.PHONY: tables layout layout-png sim test signoff check crossings linearity datasheet clean
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/tables
@@ -40,6 +40,14 @@ check: test signoff
 
 crossings: layout
 	$(PYTHON) signoff/crossings.py
+
+linearity: layout
+	$(PYTHON) signoff/linearity_sweep.py
+
+# --- documents ----------------------------------------------------------------------------
+# from the last whole sign-off run in build/signoff
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

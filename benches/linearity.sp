@@ -1,24 +1,38 @@
 linearity: 15 MHz tone at the element, amplitude stepped; fundamental by Fourier (post script)
-* Each step starts from the operating point and runs 2 us (30 cycles); measure/linearity.py
-* takes the last 20 cycles of each, finds the first 1 dB move of the gain in either direction
-* (the triode device can expand before it clips) and the THD at 200 nA pp.
+* ------------------------------------------------------------------------------------------
+* linearity.sp: 1 dB point and THD in nine steps
+* ------------------------------------------------------------------------------------------
+* Each step runs 30 periods from the operating point, and the post script analyses the
+* last 20. The first 1 dB move counts in either direction, because the triode device
+* can expand before it clips.
 .include circuits/tia_channel.spice
 .param amp=20n
-Vdd vdd 0 {vdd}
-Vel el 0 0
-Iel el in dc 0 sin(0 {amp/2} 15meg 0)
-Cel in el 150f
-Cpad in 0 350f
-Iref 0 iref dc 20u
-Rsrc iref 0 10meg
-Csrc iref 0 1p
-Vpd pds 0 0
-Rpd pds pd 1k
-X1 in out iref pd vdd 0 tia_channel
-Cload out 0 2p
+
+* --- supply -------------------------------------------------------------------------------
+Vdd   vdd   0     {vdd}
+
+* --- element ------------------------------------------------------------------------------
+Vel   el    0     0
+Iel   el    in    dc 0 sin(0 {amp/2} 15meg 0)
+Cel   in    el    150f
+Cpad  in    0     350f
+
+* --- reference and power-down -------------------------------------------------------------
+Iref  0     iref  dc 20u
+Rsrc  iref  0     10meg
+Csrc  iref  0     1p
+Vpd   pds   0     0
+Rpd   pds   pd    1k
+
+* --- channel ------------------------------------------------------------------------------
+X1    in out iref pd vdd 0 tia_channel
+Cload out   0     2p
+
+* --- analysis -----------------------------------------------------------------------------
 .option reltol=1e-4 method=gear
 .save v(out)
 .control
+* steps in nA pp
 compose av values 20 200 400 600 800 1000 1300 1700 2200
 echo "# index amplitude_pp_nA" > lin_amps.txt
 foreach k 0 1 2 3 4 5 6 7 8

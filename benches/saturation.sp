@@ -2,23 +2,32 @@ saturation: replica OTA and follower devices in saturation
 * ------------------------------------------------------------------------------------------
 * saturation.sp: V_DS - V_DSAT of the OTA and followers
 * ------------------------------------------------------------------------------------------
-* sat_margin_mv is the least margin over the pair, tail, load and the two followers with
-* their sources, at the corner's operating point; each device's margin is listed.
 .include circuits/tia_channel.spice
-Vdd vdd 0 {vdd}
-Vel el 0 0
-Iel el in dc 0
-Cel in el 150f
-Cpad in 0 350f
-Iref 0 iref dc 20u
-Rsrc iref 0 10meg
-Csrc iref 0 1p
-Vpd pds 0 0
-Rpd pds pd 1k
-X1 in out iref pd vdd 0 tia_channel
-Cload out 0 2p
+
+* --- supply -------------------------------------------------------------------------------
+Vdd   vdd   0     {vdd}
+
+* --- element ------------------------------------------------------------------------------
+Vel   el    0     0
+Iel   el    in    dc 0
+Cel   in    el    150f
+Cpad  in    0     350f
+
+* --- reference and power-down -------------------------------------------------------------
+Iref  0     iref  dc 20u
+Rsrc  iref  0     10meg
+Csrc  iref  0     1p
+Vpd   pds   0     0
+Rpd   pds   pd    1k
+
+* --- channel ------------------------------------------------------------------------------
+X1    in out iref pd vdd 0 tia_channel
+Cload out   0     2p
+
+* --- analysis -----------------------------------------------------------------------------
 .control
 op
+* margin of each device
 let m_xna = (abs(@n.x1.xcore.xrep.xna.nsg13_hv_nmos[vds]) - abs(@n.x1.xcore.xrep.xna.nsg13_hv_nmos[vdss]))*1e3
 echo "# margin xna $&m_xna mV"
 let m_xnr = (abs(@n.x1.xcore.xrep.xnr.nsg13_hv_nmos[vds]) - abs(@n.x1.xcore.xrep.xnr.nsg13_hv_nmos[vdss]))*1e3
@@ -37,6 +46,8 @@ let m_xpsa = (abs(@n.x1.xcore.xrep.xpsa.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.xr
 echo "# margin xpsa $&m_xpsa mV"
 let m_xpsr = (abs(@n.x1.xcore.xrep.xpsr.nsg13_hv_pmos[vds]) - abs(@n.x1.xcore.xrep.xpsr.nsg13_hv_pmos[vdss]))*1e3
 echo "# margin xpsr $&m_xpsr mV"
+
+* least margin
 let mmin = m_xna
 if m_xnr < mmin
   let mmin = m_xnr

@@ -2,26 +2,36 @@ stress: terminal-pair voltages over the supply ramp, power-down and an active sp
 * ------------------------------------------------------------------------------------------
 * stress.sp: device ratings over ramp, power-down and pd edges
 * ------------------------------------------------------------------------------------------
-* vdd ramps with pd already high (a channel that powers up unselected); the first operating
-* point, vdd at 0 with pd high, solves directly. pd falls at 20 us and rises at 35 us.
-* Windows for measure/stress.py: ramp 0-10 us, pd 10-20 and 35-50 us, active 20-35 us.
+* pd is high through the supply ramp, so the first operating point (vdd at 0) solves
+* directly. The windows of measure/stress.py follow this timing: ramp 0 to 10 us, pd
+* 10 to 20 and 35 to 50 us, active 20 to 35 us.
 .include circuits/tia_channel.spice
-Vdd vdd 0 PWL(0 0 10u {vdd})
-Vel el 0 0
-Iel el in dc 0
-Cel in el 150f
-Cpad in 0 350f
-* --- sources ------------------------------------------------------------------------------
-Iref 0 iref PWL(0 0 10u 20u)
-Rsrc iref 0 10meg
-Csrc iref 0 1p
-Vpd pds 0 PWL(0 {vlogic} 20u {vlogic} 20.002u 0 35u 0 35.002u {vlogic})
-Rpd pds pd 1k
-X1 in out iref pd vdd 0 tia_channel
-Cload out 0 2p
+
+* --- supply ramp --------------------------------------------------------------------------
+Vdd   vdd   0     PWL(0 0 10u {vdd})
+
+* --- element ------------------------------------------------------------------------------
+Vel   el    0     0
+Iel   el    in    dc 0
+Cel   in    el    150f
+Cpad  in    0     350f
+
+* --- reference and power-down -------------------------------------------------------------
+* reference ramped with the supply
+Iref  0     iref  PWL(0 0 10u 20u)
+Rsrc  iref  0     10meg
+Csrc  iref  0     1p
+Vpd   pds   0     PWL(0 {vlogic} 20u {vlogic} 20.002u 0 35u 0 35.002u {vlogic})
+Rpd   pds   pd    1k
+
+* --- channel ------------------------------------------------------------------------------
+X1    in out iref pd vdd 0 tia_channel
+Cload out   0     2p
+
+* --- analysis -----------------------------------------------------------------------------
 .option reltol=1e-4 method=gear
-* every node of the channel and no kit-internal node (the PSP instances add about 1300, ten
-* times the file); the list is made from the netlists: python3 measure/stress.py --update-deck
+* Every channel node is saved and no kit-internal node, because the PSP instances add
+* about 1300. measure/stress.py --update-deck rewrites the list from the netlists.
 * begin save list (written by measure/stress.py --update-deck)
 .save v(el) v(in) v(iref) v(out) v(pd) v(pds) v(vdd) v(x1.fb) v(x1.vbn) v(x1.vbnc) v(x1.vbp)
 + v(x1.vbpc) v(x1.vctrl) v(x1.vhold) v(x1.xbias.bpn) v(x1.xbias.k1) v(x1.xbias.k2)
@@ -59,8 +69,8 @@ Cload out 0 2p
 + v(x1.xsf.xcl)
 * end save list
 .control
-* 20 ns largest step: the slow states (supply ramp, replica loop at 0.4 MHz) are resolved,
-* and the pd edges are followed by the simulator's own step control
+* A 20 ns largest step resolves the supply ramp and the 0.4 MHz replica loop, and the
+* step control follows the pd edges.
 tran 5n 50u 0 20n
 set filetype=ascii
 write stress.raw

@@ -4,18 +4,21 @@
 .subckt tia_cs in xo vbp vbpc vbnc vhold pd vdd vss
 
 * --- input and cascode --------------------------------------------------------------------
-* lv for gm per capacitance: 2.0 mA at 20 uA/um, gm/ID about 11, gm about 22 mS
+* lv for gm per capacitance
+* 2.0 mA at 20 uA/um, gm/ID about 11, gm about 22 mS
 XM1  d1   in   vss  vss  sg13_lv_nmos w=100u l=0.13u ng=10
-* hv cascode holds M1's drain near its V_GS; 25 uA/um at the rated 0.6 um
+* hv cascode holds d1 near M1's V_GS
+* 25 uA/um at the rated 0.6 um
 XMC  xo   vbnc d1   vss  sg13_hv_nmos w=80u  l=0.6u  ng=8
 
 * --- load ---------------------------------------------------------------------------------
-* 95 units of vbp (1.9 mA); gm/ID about 3 for a small noise share
+* 95 units of vbp (1.9 mA)
+* gm/ID about 3 for a small noise share
 XMP1 sp   vbp  vdd  vdd  sg13_hv_pmos w=380u l=1u    ng=38
 XMP2 xo   vbpc sp   vdd  sg13_hv_pmos w=190u l=0.5u  ng=19
 
 * --- gain and pole ------------------------------------------------------------------------
-* RL about 39 kohm sets A0 about 280 with the cascodes' r_o; Cx places the open-loop pole
+* RL about 39 kohm, A0 about 280 with the cascodes' r_o
 XRL1 rlt  rl1  vss  rppd  w=1u l=21.43u
 XRL2 rl1  rl2  vss  rppd  w=1u l=21.43u
 XRL3 rl2  rl3  vss  rppd  w=1u l=21.43u
@@ -23,14 +26,18 @@ XRL4 rl3  rl4  vss  rppd  w=1u l=21.43u
 XRL5 rl4  rl5  vss  rppd  w=1u l=21.43u
 XRL6 rl5  rl6  vss  rppd  w=1u l=21.43u
 XRL7 rl6  xo   vss  rppd  w=1u l=21.43u
-* RL's switch: on from vbpc, off in power-down so xo is not pulled to vdd
+* RL switch, off in pd
+* The switch opens in power-down to keep xo from being pulled to vdd.
 XMRL rlt  vbpc vdd  vdd  sg13_hv_pmos w=4u   l=0.5u
+* Cx, open-loop pole
 XCX  xo   vss  cap_cmim w=20u l=20u
 
 * --- power-down ---------------------------------------------------------------------------
-* xo clamped a V_T above vss: the loop follower stays off and fb stays at in's level
+* xo clamp a V_T above vss
+* The clamp keeps the loop follower off and fb at in's level.
 XMXC xo   xo   xc   vss  sg13_hv_nmos w=1u   l=1u
 XMXS xc   pd   vss  vss  sg13_hv_nmos w=1u   l=0.6u
-* in held at vhold, about its active level; hv, so kicks on the 1.32 V pd line are harmless
+* in held at vhold in pd
+* The switch is hv so that kicks on the 1.32 V pd line are harmless.
 XMH  in   pd   vhold vss sg13_hv_nmos w=0.3u l=0.6u
 .ends tia_cs

@@ -7,13 +7,13 @@
 * the input device's V_GS at its density (20 uA/um)
 XPI  m    vbp  vdd  vdd  sg13_hv_pmos w=4u   l=1u
 XMI  m    m    mi   vss  sg13_lv_nmos w=1u   l=0.13u
-* opens in power-down so m can be held; 40 ohm, 0.1 % of RF
+* 40 ohm (0.1 % of RF), opens in pd to hold m
 XMIS mi   vbn  vss  vss  sg13_lv_nmos w=20u  l=0.13u ng=2
 * takes XPI's current while vbp relaxes after pd rises (lv gate stays under 1.32 V)
 XDM  m    m    vss  vss  sg13_hv_nmos w=2u   l=1u
 
 * --- replica currents ---------------------------------------------------------------------
-* unit I about 0.4 uA; chain A gets I, the reference 2I, b sinks 3I, all by matching
+* unit I about 0.4 uA, A gets I, reference 2I, b sinks 3I
 XPA  a    vbp  vdd  vdd  sg13_hv_pmos w=1u   l=10u
 XPR1 ar   vbp  vdd  vdd  sg13_hv_pmos w=1u   l=10u
 XPR2 ar   vbp  vdd  vdd  sg13_hv_pmos w=1u   l=10u
@@ -102,7 +102,8 @@ XCLR ar   ar   m    vss  sg13_hv_nmos w=1u   l=1u
 XMD  ar   vctrl ar  vss  sg13_hv_nmos w=1.2u l=10u
 
 * --- reference ----------------------------------------------------------------------------
-* zero-TC string: rppd 13.5 x the rhigh segment; 2I through Rref = RF / 4
+* zero-TC Rref = RF / 4 at 2I
+* rppd string 13.5 x the rhigh segment
 XRH  ar   r0   vss  rhigh w=0.5u l=6u
 XRP1 r0   r1   vss  rppd  w=0.5u l=58.25u
 XRP2 r1   r2   vss  rppd  w=0.5u l=58.25u
@@ -113,9 +114,9 @@ XRP6 r5   r6   vss  rppd  w=0.5u l=58.25u
 XRP7 r6   r7   vss  rppd  w=0.5u l=58.25u
 XRP8 r7   b    vss  rppd  w=0.5u l=58.25u
 
-* --- level shift -------------------------------------------------------------------------
-* followers in their own n-wells lift a and ar about 1.2 V into the pair's range
-* sources 16 um2 each: at 1 um2 their mismatch was 3.4 % of Zt alone
+* --- level shift --------------------------------------------------------------------------
+* own-well followers lift 1.2 V
+* The sources are 16 um2 each because at 1 um2 their mismatch alone was 3.4 % of Zt.
 XPSA sa   vbp  vdd  vdd  sg13_hv_pmos w=4u   l=4u
 XPSR sar  vbp  vdd  vdd  sg13_hv_pmos w=4u   l=4u
 XPFA vss  a    sa   sa   sg13_hv_pmos w=4u   l=8u
@@ -125,10 +126,11 @@ XPFR vss  ar   sar  sar  sg13_hv_pmos w=4u   l=8u
 * a drives the diode side: vctrl up, replica down, a down, vo down
 XNA  da   sa   tail vss  sg13_hv_nmos w=10u  l=4u
 XNR  vo   sar  tail vss  sg13_hv_nmos w=10u  l=4u
-* 1.5 units of vbn, 30 uA: a UGF near 1 MHz with the filter, and the load's V_DSAT low enough
-* for vctrl at ss, low passives, 70 C, 3.0 V
+* 30 uA tail, UGF near 1 MHz
+* At 1.5 units of vbn the load's V_DSAT is low enough for vctrl at ss, 70 C and 3.0 V with
+* low passives.
 XNT  tail vbn  vss  vss  sg13_hv_nmos w=3u   l=1u
-* wide load: low V_DSAT so vo reaches 2.8 V at 3.0 V supply
+* wide load, vo to 2.8 V at 3.0 V
 XPLA da   da   vdd  vdd  sg13_hv_pmos w=40u  l=2u  ng=4
 XPLR vo   da   vdd  vdd  sg13_hv_pmos w=40u  l=2u  ng=4
 
@@ -140,10 +142,11 @@ XCFN3 vss vctrl vss vss  sg13_hv_nmos w=10u  l=10u
 XCFN4 vss vctrl vss vss  sg13_hv_nmos w=10u  l=10u
 XCFN5 vss vctrl vss vss  sg13_hv_nmos w=10u  l=10u
 XCFN6 vss vctrl vss vss  sg13_hv_nmos w=10u  l=10u
-XCFT vctrl vdd cap_cmim w=24u l=24u
+XCFT  vctrl vdd cap_cmim w=24u l=24u
 
 * --- power-down hold ----------------------------------------------------------------------
-* hold current: short pd switch over long constant-gate devices, mirrored into vo
+* hold current into vo
+* A short pd switch sits over long constant-gate devices.
 XH3  da   pd   h1   vss  sg13_hv_nmos w=1u   l=0.6u
 XH1  h1   vctrl h2  vss  sg13_hv_nmos w=0.3u l=10u
 XH2  h2   vctrl h4  vss  sg13_hv_nmos w=0.3u l=10u
@@ -151,14 +154,17 @@ XH4  h4   vctrl h5  vss  sg13_hv_nmos w=0.3u l=10u
 XH5  h5   vctrl h6  vss  sg13_hv_nmos w=0.3u l=10u
 XH6  h6   vctrl h7  vss  sg13_hv_nmos w=0.3u l=10u
 XH7  h7   vctrl vss vss  sg13_hv_nmos w=0.3u l=10u
-* clamp at RF's turn-on point: 67 x RF's W/L on a diode copy of in
+* clamp at RF's turn-on point
+* 67 x RF's W/L on a diode copy of in
 XK   vctrl vctrl kb vss  sg13_hv_nmos w=1u   l=2u
 XKI  kb   kb   kd   vss  sg13_hv_nmos w=1u   l=1u
-* second diode lifts the tie level to about 2 V_T: 0.35 V left 3.3 V on the PMOS sources at ff
+* second diode, tie level about 2 V_T
+* With one diode the tie level of 0.35 V left 3.3 V on the PMOS sources at ff.
 XKI2 kd   kd   kc   vss  sg13_hv_nmos w=1u   l=1u
 XKS  kc   pd   vss  vss  sg13_hv_nmos w=2u   l=0.6u
-* nodes under the PMOS sources tied to kb, so no hv PMOS sees vdd; b too, because
-* the sinks conduct at the tie level
+* PMOS source nodes tied to kb
+* The ties keep vdd off every hv PMOS. b is tied as well because the sinks conduct at the
+* tie level.
 XMHM m    pd   kb   vss  sg13_hv_nmos w=0.3u l=1u
 XMHN nc   pd   kb   vss  sg13_hv_nmos w=0.3u l=1u
 XMHA sa   pd   kb   vss  sg13_hv_nmos w=0.3u l=1u

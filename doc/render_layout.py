@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # render_layout.py: PNG of the drawn core for the README
 # ------------------------------------------------------------------------------------------
-# Run with the Python that carries klayout (make layout-png); writes doc/tia_core.png.
+# Needs the Python that carries klayout (make layout-png).
 import os
 
 import klayout.lay as lay
@@ -10,6 +10,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
                           "klayout", "tech", "sg13g2.lyp")
 
+# --- picture ------------------------------------------------------------------------------
 view = lay.LayoutView()
 view.load_layout(os.path.join(ROOT, "build", "gds", "tia_core.gds"), True)
 view.load_layer_props(PROPERTIES)

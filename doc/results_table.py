@@ -2,9 +2,8 @@
 # ------------------------------------------------------------------------------------------
 # results_table.py: README results table from one sign-off run
 # ------------------------------------------------------------------------------------------
-# Reads the rows of each configuration, the figures that `signoff run` left in
-# build/signoff/NAME/spec/values.csv and signoff/pending, and prints a Markdown table.
 import csv
+import math
 import os
 import sys
 import tomllib
@@ -17,6 +16,7 @@ CONFIGS = {
 }
 
 
+# --- rows and limits ----------------------------------------------------------------------
 def rows(files):
     out = []
     for name in files:
@@ -37,10 +37,11 @@ def worst(row, values):
     if not values:
         return None
     if low is not None and high is not None:
-        return max(values, key=lambda v: max((low - v) / low, (v - high) / high))
+        return max(values, key=lambda v: max(low - v, v - high))
     return min(values) if low is not None else max(values)
 
 
+# --- figures ------------------------------------------------------------------------------
 def figures(config):
     path = os.path.join(ROOT, "build", "signoff", config, "spec", "values.csv")
     if not os.path.isfile(path):
@@ -60,8 +61,63 @@ def netlist_kind(config):
     return "schematic"
 
 
+# --- model against transistors -----------------------------------------------------------
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+MODEL_NAMES = ["zt15_mohm", "trans_zt15_mohm", "in_fa", "trans_in_fa", "ip1db_na", "dr_db",
+               "noise_error_db"]
+
+
+def model_figures(corner):
+    path = os.path.join(ROOT, "build", "signoff", "tia", "spec", "model", corner, "command.log")
+    if not os.path.isfile(path):
+        sys.exit(f"results_table: {path} is missing")
+    out = {}
+    for line in open(path):
+        name, _, value = line.partition("=")
+        if value:
+            try:
+                out[name.strip()] = float(value)
+            except ValueError:
+                pass
+    missing = [n for n in MODEL_NAMES if n not in out]
+    if missing:
+        sys.exit(f"results_table: {path} lacks {', '.join(missing)}")
+    return out
+
+
+def model_table(run):
+    values = figures("tia")
+    ip1db = dict(values.get("compression", []))
+    integral = {}
+    for corner in CORNERS:
+        noise_dir = os.path.join(ROOT, "build", "signoff", "tia", "spec", "noise", corner)
+        integral[corner] = None
+        log = os.path.join(noise_dir, "run.log")
+        if os.path.isfile(log):
+            for line in open(log):
+                if line.startswith("in_int_na"):
+                    integral[corner] = float(line.split("=")[1])
+    print("| corner | Zt 15 MHz model / transistors (Mohm) | noise model / transistors "
+          "(fA/rtHz) | noise error (dB) | 1 dB point model / transistors (nA pp) | "
+          "dynamic range model / transistors (dB) |")
+    print("|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        m = model_figures(corner)
+        if corner not in ip1db or not integral[corner]:
+            sys.exit(f"results_table: no transistor compression or noise at {corner}")
+        dr_trans = 20 * math.log10(ip1db[corner] * 1e-9 / (2 * math.sqrt(2))
+                                   / (integral[corner] * 1e-9))
+        print(f"| {corner} | {m['zt15_mohm']:.3f} / {m['trans_zt15_mohm']:.3f} | "
+              f"{m['in_fa']:.1f} / {m['trans_in_fa']:.1f} | {m['noise_error_db']:.2f} | "
+              f"{m['ip1db_na']:.0f} / {ip1db[corner]:.0f} | {m['dr_db']:.1f} / {dr_trans:.1f} |")
+
+
+# --- table --------------------------------------------------------------------------------
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "the last sign-off run"
+    if "--model" in sys.argv[2:]:
+        model_table(run)
+        return
     pending = open(os.path.join(ROOT, "signoff", "pending")).read().split()
     print("| row | limit | at tt | worst (where) | status | source |")
     print("|---|---|---|---|---|---|")
@@ -83,8 +139,11 @@ def main():
             else:
                 state = "met"
             text = lambda v: f"{v:.4g}" if v is not None else "-"
+            origin = source
+            if row["figure"].startswith("model."):
+                origin = "model, parameters from block benches on the " + source
             print(f"| {name} | {limit_text(row)} | {text(typical[0] if typical else None)} | "
-                  f"{text(bad)} ({where}) | {state} | {source if found else 'none'}, {run} |")
+                  f"{text(bad)} ({where}) | {state} | {origin if found else 'none'}, {run} |")
 
 
 if __name__ == "__main__":

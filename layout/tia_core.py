@@ -12,31 +12,32 @@ import gdstk
 PYCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
                        "klayout", "python")
 
-# layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL4 = (50, 0)
-METAL5 = (67, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-VIA3 = (49, 0)
-VIA4 = (66, 0)
-NWELL = (31, 0)
+# --- layers (layer, datatype) -------------------------------------------------------------
+ACTIV       = (1, 0)
+GATPOLY     = (5, 0)
+CONT        = (6, 0)
+NSD         = (7, 0)
+METAL1      = (8, 0)
+METAL2      = (10, 0)
+METAL3      = (30, 0)
+METAL4      = (50, 0)
+METAL5      = (67, 0)
+VIA1        = (19, 0)
+VIA2        = (29, 0)
+VIA3        = (49, 0)
+VIA4        = (66, 0)
+NWELL       = (31, 0)
 THICKGATEOX = (44, 0)
-EXTBLOCK = (111, 0)
-TOPMETAL1 = (126, 0)
+EXTBLOCK    = (111, 0)
+TOPMETAL1   = (126, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25),
          METAL5: (67, 25), TOPMETAL1: (126, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 METAL_LAYER = dict(zip(METALS, [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]))
 
-TOPVIA1 = (125, 0)
+TOPVIA1     = (125, 0)
 
+# --- kit PCells ---------------------------------------------------------------------------
 LOCK = os.path.join(tempfile.gettempdir(), "sg13g2_pycell.lock")
 
 
@@ -106,12 +107,6 @@ class Kit:
         self.cache[key] = dev
         return dev
 
-    def via(self, bottom, top, columns=1, rows=1):
-        """A via_stack PCell from metal `bottom` to metal `top` (names as in METALS)."""
-        return self.device("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns,
-                           vn_rows=rows, vt1_columns=columns, vt1_rows=rows,
-                           vt2_columns=columns, vt2_rows=rows)
-
     def write(self, top, path):
         """Writes `top` (a gdstk.Cell) with every PCell it references into `path`."""
         opts = self.db.SaveLayoutOptions()
@@ -148,8 +143,7 @@ class Kit:
         lib.write_gds(path)
 
 
-# primitives
-
+# --- primitives ---------------------------------------------------------------------------
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=layer[0], datatype=layer[1]))
@@ -167,23 +161,22 @@ def label(cell, text, layer, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=lay[0], texttype=lay[1]))
 
 
-# === core stage ============================================================================
-# --- floor plan (um) ----------------------------------------------------------------------
-ROW1 = 1.7            # XMP2 active bottom
-NMOS = 1.06           # XMC, XM1 active bottom; 0.62 + 0.62 under the load well
-ROW2 = 12.3           # XMP1 lower row
-ROW3 = 23.1           # XMP1 upper row, its strips run on from ROW2
-FINGER = 10.0
-LOAD_X = 9.62         # first PMOS active
-TAP_GAP = 1.5         # n-well tie column between the XMP1 halves
-XMC_X = 27.88
-XM1_X = 36.56
-RES_Y = 6.6           # rppd segment bottoms
+# --- core stage floor plan (um) -----------------------------------------------------------
+ROW1      = 1.7       # XMP2 active bottom
+NMOS      = 1.06      # XMC, XM1 active bottom, tops 0.62 clear of the load well
+ROW2      = 12.3      # XMP1 lower row
+ROW3      = 23.1      # XMP1 upper row, its strips run on from ROW2
+FINGER    = 10.0
+LOAD_X    = 9.62      # first PMOS active
+TAP_GAP   = 1.5       # n-well tie column between the XMP1 halves
+XMC_X     = 27.88
+XM1_X     = 36.56
+RES_Y     = 6.6       # rppd segment bottoms
 RES_PITCH = 1.2
-TOP = 33.0            # pads span TOP..TOP + 1
+TOP       = 33.0      # pads span TOP..TOP + 1
 
 
-# --- primitives ---------------------------------------------------------------------------
+# --- core stage primitives ----------------------------------------------------------------
 def box(cell, layer, x, y, half_x, half_y):
     rect(cell, layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
@@ -215,7 +208,7 @@ def bar(cell, strips, y0, y1):
     rect(cell, METAL2, min(strips) - 0.065, y0, max(strips) + 0.225, y1)
 
 
-# kit.via fails on this kit (its via_stack PCell compares string parameters), so draw stacks
+# The kit's via_stack PCell compares string parameters and fails, so stacks are drawn here.
 def stack(cell, x, y, layers):
     for via, metal in layers:
         box(cell, via, x, y, 0.095, 0.095)
@@ -242,7 +235,7 @@ def strap(cell, gates, length, y_poly, y_metal):
          gates[-1] + length / 2 + 0.12, y_metal[1])
 
 
-# --- cell ---------------------------------------------------------------------------------
+# --- core stage ---------------------------------------------------------------------------
 def draw_tia_cs(kit):
     cell = gdstk.Cell("tia_cs")
 
@@ -309,7 +302,7 @@ def draw_tia_cs(kit):
     bar(cell, p1_sp[:-1], ROW3 + 0.4, ROW3 + 1.6)
     bar(cell, p1_vdd, ROW3 + 8.6, ROW3 + 9.8)
 
-    # TGO and well fills between devices
+    # thick oxide fills between devices
     rect(cell, THICKGATEOX, 27.0, ROW1 - 0.62, XMC_X, ROW2)
     rect(cell, THICKGATEOX, XMC_X - 0.27, ROW2 - 1.0, XMC_X + 8.41, ROW2)
 
@@ -414,7 +407,7 @@ def draw_tia_cs(kit):
     # --- Cx over the load -----------------------------------------------------------------
     place(cell, kit.device("cmim", w="20u", l="20u"), 15.2, 12.3)
 
-    # top plate to xo: TopMetal1 out to the left column, stack down to the xo trunk
+    # top plate to xo on TopMetal1, down a stack at the left column
     rect(cell, TOPMETAL1, 0.1, 28.8, 16.0, 30.44)
     box(cell, TOPVIA1, 0.77, 29.62, 0.21, 0.21)
     box(cell, METAL5, 0.77, 29.62, 0.31, 0.31)
@@ -458,11 +451,11 @@ def draw_tia_cs(kit):
     return cell
 
 
-# === feedback line =========================================================================
+# --- feedback line ------------------------------------------------------------------------
 def draw_tia_rf(kit):
     top = gdstk.Cell("tia_rf")
 
-    # --- floorplan --------------------------------------------------------------------------
+    # --- floor plan -----------------------------------------------------------------------
     width      = 25.4    # four 5.3u MIM columns, 0.6 between the two bottom plates
     height     = 30.1    # five MIM rows
     column_a   = 3.0     # MR1..MR4, origin of the rotated unit
@@ -492,13 +485,14 @@ def draw_tia_rf(kit):
             if level > bottom:
                 rect(top, metals[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-    # --- triode line ------------------------------------------------------------------------
-    # Rotated units: Activ x [-0.3, 0], source strip at the bottom, drain strip at the top.
+    # --- triode line ----------------------------------------------------------------------
+    # The units are rotated, so Activ spans x = -0.3 to 0 with the source strip at the
+    # bottom and the drain strip at the top.
     unit = kit.device("nmosHV", w="0.3u", l="5u", ng="1")
     for x in (column_a, column_b):
         for k in range(4):
             y = line_y + k * pitch
-            place(top, unit, x, y, rotation=math.pi / 2)  # gdstk takes radians
+            place(top, unit, x, y, rotation=math.pi / 2)
             if k < 3:
                 rect(top, METAL1, x - 0.3, y + 5.45, x, y + pitch + 0.23)
     rect(top, THICKGATEOX, column_a - 0.82, line_y - 0.27, column_b + 0.52,
@@ -542,7 +536,7 @@ def draw_tia_rf(kit):
     rect(top, METAL2, riser_x - 0.2, 27.2, riser_x + 0.2, height - 1.0)
     rect(top, METAL2, riser_x - 0.5, height - 1.0, riser_x + 0.5, height)
 
-    # --- gate feed ----------------------------------------------------------------------------
+    # --- gate feed ------------------------------------------------------------------------
     # g -> R1 up -> R2 down -> R3 up -> R4 down -> R5 up -> gi
     resistor = kit.device("rhigh", w="0.5u", l=f"{res_length}u")
     for x in res_x:
@@ -561,9 +555,9 @@ def draw_tia_rf(kit):
     square_via(VIA1, res_x[4] + 0.25, high + 0.13)
     rect(top, METAL2, res_x[4] + 0.05, high - 0.07, res_x[4] + 0.45, 26.65)
 
-    # --- gate divider -------------------------------------------------------------------------
-    # Cbg fills rows 1-4 on the left, so the in end of the line stays clear of MIM.
-    # alpha is set by the count of Cbs units; an unused slot keeps its plates
+    # --- gate divider ---------------------------------------------------------------------
+    # Cbg fills rows 1 to 4 on the left, so the in end of the line stays clear of MIM.
+    # The count of Cbs units sets alpha, and an empty slot keeps its plate metal.
     cap = kit.device("cmim", w=f"{unit_size}u", l=f"{unit_size}u")
     cbs_slots = [(column, row) for row in range(5) for column in range(2)][:cbs_units]
     for column in range(2):
@@ -590,7 +584,7 @@ def draw_tia_rf(kit):
     rect(top, METAL5, 10.9, 0.3, 12.7, 3.2)
     via_column(riser_x, 2.8, 3, 5)
 
-    # --- substrate ties and b -----------------------------------------------------------------
+    # --- substrate ties and b -------------------------------------------------------------
     tap = kit.device("ptap1")
     for x in (2.3, 3.5):
         place(top, tap, x, 0.3)
@@ -606,7 +600,7 @@ def draw_tia_rf(kit):
     square_via(VIA1, 1.8, 0.69)
     via_column(1.8, 0.69, 2, 5)
 
-    # --- ports --------------------------------------------------------------------------------
+    # --- ports ----------------------------------------------------------------------------
     label(top, "in", METAL2, 0.6, 2.1)
     label(top, "fb", METAL2, riser_x, height - 0.5)
     label(top, "g", METAL2, res_x[0] + 0.25, 0.5)
@@ -614,18 +608,19 @@ def draw_tia_rf(kit):
     return top
 
 
-# === replica loop ==========================================================================
-RPPD_L = 58.25                 # reference segment, 8 in series
-RHIGH_L = 6.0                  # zero-TC trim segment
-RES_W = 0.5
-MIM_SIDE = 24.0                # XCFT, 576 um2
+# --- replica loop floor plan (um) ---------------------------------------------------------
+RPPD_L       = 58.25           # reference segment, 8 in series
+RHIGH_L      = 6.0             # zero-TC trim segment
+RES_W        = 0.5
+MIM_SIDE     = 24.0            # XCFT, 576 um2
 
-UNIT_PITCH = 5.38              # chain units share S/D
+UNIT_PITCH   = 5.38            # chain units share S/D
 COLUMN_PITCH = 0.6             # chain columns, gates merged across
-TRACK_PITCH = 0.62             # M2 tracks over the string
-HEIGHT = 50.0
+TRACK_PITCH  = 0.62            # M2 tracks over the string
+HEIGHT       = 50.0
 
 
+# --- replica loop -------------------------------------------------------------------------
 def grid(v):
     return round(v / 0.005) * 0.005
 
@@ -691,7 +686,7 @@ def draw_tia_replica(kit):
         tap("ntap1", x0, y0, x1 - x0, y1 - y0)
         box(METAL1, x0 + 0.21, y0 + 0.08, x1 - 0.21, y1 - 0.08, net)
 
-    # --- tracks over the string ------------------------------------------------------------
+    # --- tracks over the string -----------------------------------------------------------
     track_names = ["a", "m", "nc", "vctrl", "da", "pd", "kb", "sa", "sar", "vbp", "vbn",
                    "tail"]
     track_y = {name: 1.67 + TRACK_PITCH * i for i, name in enumerate(track_names)}
@@ -711,7 +706,7 @@ def draw_tia_replica(kit):
         via2(x, ty, net)
         track_x.setdefault(net, []).append(x)
 
-    # --- reference string ------------------------------------------------------------------
+    # --- reference string -----------------------------------------------------------------
     string_x = 1.0
     rows = {i: 0.8 + (8 - i) * 0.85 for i in range(1, 9)}      # implants merge
     for i, y in rows.items():
@@ -733,10 +728,10 @@ def draw_tia_replica(kit):
     via1(rhigh_x - 0.28, rhigh_y + 0.25, "ar")
     track_x.setdefault("ar", []).append(rhigh_x - 0.28)
 
-    # --- hold chain ------------------------------------------------------------------------
+    # --- hold chain -----------------------------------------------------------------------
     hold_y = 10.6
     hold_x = 2.6
-    left, gate, right = mos("nmosHV", 1, 0.6, 0.8, hold_y)              # XH3
+    left, gate, right = mos("nmosHV", 1, 0.6, 0.8, hold_y)                # XH3
     box(METAL1, right - 0.08, hold_y, hold_x + 0.23, hold_y + 0.3, "h1")
     xg, yg = gate_below(0.8, 0.6, hold_y, "pd")
     box(METAL1, xg, yg - 0.155, 2.15, yg + 0.155, "pd")
@@ -758,7 +753,7 @@ def draw_tia_replica(kit):
     box(METAL1, hold_end - 0.08, hold_y - 1.0, hold_end + 0.08, hold_y + 0.3, "vss")
     ptap(hold_end - 1.2, hold_y - 1.62, hold_end + 0.2, hold_y - 0.84)
 
-    # --- replica chains --------------------------------------------------------------------
+    # --- replica chains -------------------------------------------------------------------
     # four units a column, two columns a chain, A and B pairs in ABBA order
     cx0, cy0 = 3.3, 15.0
     order = ["A1", "B1", "B2", "A2", "A3", "B3", "B4", "A4"]
@@ -788,7 +783,7 @@ def draw_tia_replica(kit):
         box(METAL1, xv - 0.08, cy0 - 3.05, xv + 0.08, chain_top - 0.4, "vctrl")
         drop(xv, cy0 - 2.9, "vctrl")
 
-    # dummies: every terminal on vss
+    # dummies, every terminal on vss
     for xd, side in ((cx0 - 1.07, -1), (right_edge + 0.77, 1)):
         outer = xd if side < 0 else xd + 0.3
         for k in range(4):
@@ -821,7 +816,7 @@ def draw_tia_replica(kit):
     ptap(right_edge + 1.62, cy0, right_edge + 2.4, chain_top)
     box(METAL1, right_edge + 1.07, cy0 + 2.0, right_edge + 1.9, cy0 + 2.4, "vss")
 
-    # --- clamps, hold and pd switches ------------------------------------------------------
+    # --- clamps, hold and pd switches -----------------------------------------------------
     y0 = 13.85
 
     def diode(xl, xg, yg, net):
@@ -882,9 +877,9 @@ def draw_tia_replica(kit):
     box(METAL1, xg - 0.155, hold_y + 0.5, xg + 0.155, xmd_y - 0.21, "vctrl")
     box(METAL1, left - 0.08, xmd_y + 0.445, right + 0.08, xmd_y + 0.755, "ar")
     drop(45.0, xmd_y + 0.6, "ar")
-    ptap(17.0, 16.5, 49.7, 17.28)                                       # 0.4 from gates
+    ptap(17.0, 16.5, 49.7, 17.28)                                         # 0.4 from gates
 
-    # --- vctrl filter ----------------------------------------------------------------------
+    # --- vctrl filter ---------------------------------------------------------------------
     cap_x, cap_y0, cap_y1 = 16.2, 18.0, 30.0
     gate_x = []
     for y, side in ((cap_y0, gate_below), (cap_y1, gate_above)):
@@ -925,7 +920,7 @@ def draw_tia_replica(kit):
         box(via, vdd_via[0] - 0.095, vdd_via[1] - 0.095, vdd_via[0] + 0.095, vdd_via[1] + 0.095)
         box(metal, vdd_via[0] - 0.2, vdd_via[1] - 0.2, vdd_via[0] + 0.2, vdd_via[1] + 0.2, "vdd")
 
-    # --- replica current sources -----------------------------------------------------------
+    # --- replica current sources ----------------------------------------------------------
     # gates merged down each column
     col_y = [41.3 + 1.36 * i for i in range(4)]
     px = 17.2
@@ -966,7 +961,7 @@ def draw_tia_replica(kit):
     ptap(44.7, col_y[0], 45.48, col_y[3] + 1)
     box(METAL1, xr, 43.0, 44.9, 43.3, "vss")
 
-    # --- input copy ------------------------------------------------------------------------
+    # --- input copy -----------------------------------------------------------------------
     left, xg, right = mos("pmosHV", 4, 1, 3.0, 40.0)                      # XPI
     ntap(1.0, 40.0, 2.0, 44.0, "vdd")
     box(METAL1, 1.5, 42.0, left + 0.08, 42.3, "vdd")
@@ -1022,7 +1017,7 @@ def draw_tia_replica(kit):
     via2(6.8, 49.5, "pd")
     pads["pd"] = 6.8
 
-    # --- level shift -----------------------------------------------------------------------
+    # --- level shift ----------------------------------------------------------------------
     # followers cross-coupled in four wells, A wells on sa, B wells on sar
     well_y = (19.3, 26.04)
     cells = [(48.3, well_y[0], "A", 50.0), (60.02, well_y[0], "B", 63.3),
@@ -1032,7 +1027,7 @@ def draw_tia_replica(kit):
         x, y = xw + 0.62, yw + 0.62
         left, xg, right = mos("pmosHV", 2, 8, x, y)
         ntap(x, yw + 3.32, x + 8.68, yw + 4.32, source)
-        box(NWELL, xw, yw, xw + 9.92, yw + 4.94)                          # 0.62 around the tie
+        box(NWELL, xw, yw, xw + 9.92, yw + 4.94)  # 0.62 around the tie
         box(METAL1, right - 0.08, y + 2, right + 0.08, yw + 3.5, source)
         box(METAL1, x + 8.0, yw + 3.35, right + 0.08, yw + 4.29, source)
         xg, yg = gate_below(x, 8, y, gate_net)
@@ -1048,7 +1043,7 @@ def draw_tia_replica(kit):
     for xd in (49.07, 60.79):
         via1(xd, 31.99, "vss")
 
-    # --- OTA pair and tail -----------------------------------------------------------------
+    # --- OTA pair and tail ----------------------------------------------------------------
     # A B B A with shared diffusion: da tail vo tail da
     pair_x, pair_y = 50.2, 13.6
     for j in range(4):
@@ -1090,7 +1085,7 @@ def draw_tia_replica(kit):
     ptap(68.05, 3.0, 68.83, 7.0)
     box(METAL1, right - 0.08, 4.8, 68.3, 5.1, "vss")
 
-    # --- level-shift sources and OTA load --------------------------------------------------
+    # --- level-shift sources and OTA load -------------------------------------------------
     ps_x, ps_y = 51.4, 33.62
     for j in range(4):
         device("pmosHV", 2, 4, ps_x + 4.38 * j, ps_y)
@@ -1139,7 +1134,7 @@ def draw_tia_replica(kit):
     box(METAL1, 49.6, load_y + 11.0, load_x + 0.5, 49.5, "vdd")
     via1(49.8, 49.3, "vdd")
 
-    # --- ports -----------------------------------------------------------------------------
+    # --- ports ----------------------------------------------------------------------------
     box(METAL3, 51.05, track_y["vctrl"], 51.35, 49.5, "vctrl")
     via2(51.2, track_y["vctrl"], "vctrl")
     track_x.setdefault("vctrl", []).append(51.2)
@@ -1151,8 +1146,9 @@ def draw_tia_replica(kit):
     box(METAL2, 15.75, 49.1, 50.2, HEIGHT, "vdd")
     label(top, "vdd", METAL2, 30.0, HEIGHT - 0.45)
 
-    # --- vss net ---------------------------------------------------------------------------
-    # every tie on metal: the extraction does not join vss through the substrate
+    # --- vss net --------------------------------------------------------------------------
+    # Every tie is joined on metal because the extraction does not join vss through the
+    # substrate.
     box(METAL1, chain_right_tap, 16.7, 17.3, 17.0, "vss")
     for xt in (chain_left_tap, chain_right_tap):
         via1(xt, chain_top - 0.4, "vss")
@@ -1169,11 +1165,11 @@ def draw_tia_replica(kit):
     box(METAL1, hold_end - 0.5, 9.0, 68.6, 9.3, "vss")
     box(METAL1, 68.3, 6.5, 68.6, 9.3, "vss")
 
-    # --- thick oxide -----------------------------------------------------------------------
+    # --- thick oxide ----------------------------------------------------------------------
     box(THICKGATEOX, 0.2, 10.05, 69.95, 37.3)
     box(THICKGATEOX, 15.0, 37.3, 69.95, 49.95)
 
-    # --- tracks ----------------------------------------------------------------------------
+    # --- tracks ---------------------------------------------------------------------------
     for net, xs in track_x.items():
         x0, x1 = min(xs) - 0.155, max(xs) + 0.155
         if x1 - x0 < 1.0:
@@ -1182,21 +1178,21 @@ def draw_tia_replica(kit):
     return top
 
 
-# === core ==================================================================================
-# --- floorplan ----------------------------------------------------------------------------
-# the replica is the bottom band; the core stage and the feedback line sit on it, with the
-# input pads of the two facing each other
-BAND_GAP = 1.0
-SIDE_GAP = 0.48
+# --- core floor plan (um) -----------------------------------------------------------------
+# The replica is the bottom band. The core stage and the feedback line sit on it with their
+# input pads facing each other.
+BAND_GAP    = 1.0
+SIDE_GAP    = 0.48
 REPLICA_TOP = 50.0
-CS_Y = REPLICA_TOP + BAND_GAP - 0.2      # tia_cs's own bottom edge is at y = 0.2
-RF_X = 44.07 + SIDE_GAP
-RF_Y = REPLICA_TOP + BAND_GAP
-RF_WIDTH = 25.4
-CS_TOP = CS_Y + 34.0
-VIA = 0.19
+CS_Y        = REPLICA_TOP + BAND_GAP - 0.2      # tia_cs's own bottom edge is at y = 0.2
+RF_X        = 44.07 + SIDE_GAP
+RF_Y        = REPLICA_TOP + BAND_GAP
+RF_WIDTH    = 25.4
+CS_TOP      = CS_Y + 34.0
+VIA         = 0.19
 
 
+# --- core ---------------------------------------------------------------------------------
 def join_via(cell, layer, x, y):
     rect(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
@@ -1219,7 +1215,7 @@ def riser(cell, x, y0, y1):
 
 
 def dogleg(cell, x0, x1, track, y0, y1):
-    """Metal4 up from a Metal2 pad at (x0, y0), Metal3 across at track, Metal4 up to (x1, y1)."""
+    """Metal4 up from a Metal2 pad at (x0, y0), Metal3 at track, Metal4 up to (x1, y1)."""
     join_stack(cell, x0, y0, 2, 4)
     rect(cell, METAL4, x0 - 0.2, y0, x0 + 0.2, track)
     join_stack(cell, x0, track, 3, 4)
@@ -1237,31 +1233,31 @@ def draw_tia_core(kit):
     pad_y = REPLICA_TOP - 0.5
     cs_pad_y = CS_TOP - 0.5
 
-    # --- input --------------------------------------------------------------------------
-    # cs pad (43..44, 0.2..1.2) to rf pad (0..1.2, 1.5..2.7): one Metal2 step in the gap
+    # --- input ----------------------------------------------------------------------------
+    # one Metal2 step from the cs pad (43..44, 0.2..1.2) to the rf pad (0..1.2, 1.5..2.7)
     rect(top, METAL2, 43.0, CS_Y + 0.2, RF_X + 1.2, CS_Y + 1.2)
     rect(top, METAL2, RF_X, CS_Y + 0.2, RF_X + 1.2, RF_Y + 2.7)
 
-    # --- control gate -------------------------------------------------------------------
+    # --- control gate ---------------------------------------------------------------------
     rect(top, METAL2, 50.7, REPLICA_TOP - 1.0, RF_X + 6.75, RF_Y + 1.0)
 
-    # --- replica supplies and bias ------------------------------------------------------
+    # --- replica supplies and bias --------------------------------------------------------
     # Metal4 risers over the core stage to its top pads, Metal3 along its top edge
-    riser(top, 20.5, pad_y, cs_pad_y)                              # vdd
-    join_stack(top, 6.8, pad_y, 2, 4)                                   # pd
+    riser(top, 20.5, pad_y, cs_pad_y)                               # vdd
+    join_stack(top, 6.8, pad_y, 2, 4)                               # pd
     rect(top, METAL4, 6.6, pad_y, 7.0, cs_pad_y)
     join_stack(top, 6.8, cs_pad_y, 3, 4)
     rect(top, METAL3, 2.0, cs_pad_y - 0.2, 7.0, cs_pad_y + 0.2)
     join_stack(top, 2.0, cs_pad_y, 2, 3)
     dogleg(top, 3.84, 38.3, CS_TOP - 1.6, pad_y, cs_pad_y)          # vbp
     dogleg(top, 8.79, 40.9, CS_TOP - 2.6, pad_y, cs_pad_y)          # vss
-    body_y = RF_Y + 29.0                                           # the line's body
+    body_y = RF_Y + 29.0                                            # the line's body
     rect(top, METAL4, 40.7, body_y - 0.2, 41.1, CS_TOP - 2.6)
     rf_b = RF_X + RF_WIDTH - 0.5
     rect(top, METAL4, 40.7, body_y - 0.2, rf_b + 0.2, body_y + 0.2)
     join_stack(top, rf_b, body_y, 2, 4)
 
-    # --- ports --------------------------------------------------------------------------
+    # --- ports ----------------------------------------------------------------------------
     ports = {
         "in": (43.5, CS_Y + 0.7), "xo": (0.7, cs_pad_y), "fb": (RF_X + 12.5, RF_Y + 29.6),
         "vctrl": (51.2, pad_y), "vo": (59.11, pad_y), "vbp": (38.3, cs_pad_y),

@@ -1,11 +1,6 @@
-"""Shared input handling for the measure/ post scripts.
-
-ngspice `wrdata` writes one line per point: with one real vector `x y`, with N real vectors
-`x y1 x y2 ... x yN` (the x column repeated before each vector), and a complex vector as
-`x re im`. Lines starting with '#' are comments (case files carry one saying how they were
-made); a first line of vector names (from `set wr_vecnames`) is accepted. Anything else that
-does not parse is an error: the scripts never guess and never print a default value.
-"""
+# ------------------------------------------------------------------------------------------
+# common.py: wrdata reading and tone analysis for the measure scripts
+# ------------------------------------------------------------------------------------------
 
 import os
 
@@ -32,9 +27,9 @@ def _is_number(tok):
 def read_table(path, min_cols=1):
     """All data lines of a whitespace-separated numeric file as a 2-D float array.
 
-    Raises MeasureError naming the file and line on: a missing file, no data lines, a token
-    that is not a number (except a vector-name header as the first line), a line whose
-    column count differs from the first data line's, or a non-finite value.
+    Lines starting with '#' are skipped and a first line of vector names (`set wr_vecnames`)
+    is accepted. Any other line that does not parse raises MeasureError naming the file and
+    line, because a guessed or default value must never reach a figure.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing input file")
@@ -47,7 +42,7 @@ def read_table(path, min_cols=1):
             toks = s.split()
             if first and is_header(toks):
                 first = False
-                ncol = len(toks)          # vector-name header: fixes the column count
+                ncol = len(toks)          # header fixes the column count
                 continue
             first = False
             try:
@@ -78,8 +73,8 @@ def is_header(toks):
 def drop_repeated_x(a):
     """Drop the x column that wrdata repeats before each vector.
 
-    Period 2 (`x y x y ...`, real vectors) is tried first, then period 3 (`x re im x re im`,
-    complex vectors). Returns the array with x once in column 0 followed by the data columns.
+    Real vectors come as `x y1 x y2 ...` and complex ones as `x re im x re im ...`; the
+    result holds x once in column 0, then the data columns.
     """
     ncol = a.shape[1]
     for p in (2, 3):
@@ -91,10 +86,9 @@ def drop_repeated_x(a):
 
 
 def read_wrdata(path, nvec):
-    """x and nvec data columns from a wrdata file, x strictly rising (exact repeats merged).
+    """x and nvec data columns from a wrdata file (`x y1 y2 ...` or the repeated-x form).
 
-    Accepts `x y1 y2 ...` and the repeated-x form. Fails on too few columns and on x that
-    goes backwards.
+    A repeated x point keeps its first sample. An x column that goes backwards is an error.
     """
     a = drop_repeated_x(read_table(path))
     if a.shape[1] < 1 + nvec:
@@ -104,7 +98,7 @@ def read_wrdata(path, nvec):
     if np.any(np.diff(x) < 0):
         k = int(np.argmax(np.diff(x) < 0))
         raise MeasureError(f"{path}: garbled, x column goes backwards after x = {x[k]:.6g}")
-    keep = np.concatenate(([True], np.diff(x) > 0))       # a repeated time point: keep first
+    keep = np.concatenate(([True], np.diff(x) > 0))       # repeated point, first kept
     a = a[keep]
     if len(a) < 2:
         raise MeasureError(f"{path}: only {len(a)} distinct points")
@@ -112,11 +106,10 @@ def read_wrdata(path, nvec):
 
 
 def tone_amplitudes(t, y, f0, periods, nharm=5, per_period=256, label=""):
-    """Peak amplitudes of f0 and its harmonics 1..nharm over the last `periods` whole periods.
+    """Peak amplitudes of harmonics 1..nharm of f0 over the last whole periods, and ac rms.
 
-    The record is resampled (linear interpolation) onto a uniform grid of per_period points
-    per period, so the DFT bins fall exactly on k*f0. Returns (amps[1..nharm], ac_rms) where
-    amps[0] is the fundamental and ac_rms is the rms of the signal less its mean.
+    The record is resampled linearly onto a uniform grid so that the DFT bins fall exactly
+    on k*f0, because the simulator's time steps are uneven.
     """
     span = periods / f0
     t1 = t[-1]

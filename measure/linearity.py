@@ -1,28 +1,7 @@
 #!/usr/bin/env python3
-"""Input 1 dB point and THD of the TIA at 15 MHz from a stepped-amplitude transient.
-
-Inputs in $SIGNOFF_DIR (default: the current folder):
-  lin_amps.txt   lines `index amplitude_pp_nA` (the element current, peak-to-peak)
-  lin_<index>.dat  ngspice `wrdata` of v(out) for that step: `time v(out)` (a repeated time
-                 column from more vectors is accepted; v(out) is the first vector)
-
-Per step: the last --periods whole periods of f0 are resampled onto a uniform grid and the
-DFT taken at f0 and 2..5 f0. Gain_k = A_fund,k (V peak) / (amp_pp,k / 2).
-gain0 = the gain at the smallest amplitude.
-
-Prints:
-  zt0_kohm  = gain0 in kohm (small-signal transimpedance at f0, from the transient)
-  ip1db_na  = first amplitude (rising) where |20 log10(gain/gain0)| reaches 1 dB, in nA pp,
-              in EITHER direction (the triode feedback device may expand before it clips),
-              interpolated linearly in dB (deviation against 20 log10 amplitude) between the
-              last step inside and the first step outside
-  ip1db_dir = +1 when that first 1 dB move is an expansion, -1 when it is a compression
-  thd_dbc   = 10 log10(sum A_2..5^2 / A_1^2) at the step of exactly 200 nA pp
-
-Exits non-zero with a message on stderr on a missing, empty or garbled input, on a record
-without the tone, when no step has 200 nA pp, or when no step moves the gain by 1 dB
-('no 1 dB move up to the largest amplitude X nA'); the figures that were found are printed.
-"""
+# ------------------------------------------------------------------------------------------
+# linearity.py: input 1 dB point and THD at 15 MHz
+# ------------------------------------------------------------------------------------------
 
 import argparse
 import math
@@ -37,6 +16,19 @@ except ImportError:                      # run as a script
 
 MeasureError = common.MeasureError
 THD_AMP_NA = 200.0
+HELP = """\
+inputs in the folder:
+  lin_amps.txt       lines `index amplitude_pp_nA`, the element current per step
+  lin_<index>.dat    ngspice wrdata of v(out) for that step
+
+printed:
+  zt0_kohm           gain at the smallest step, peak output over half the pp input
+  ip1db_na           first amplitude, rising, where the gain has moved 1 dB either way
+  ip1db_dir          +1 when that move is an expansion, -1 when it is a compression
+  thd_dbc            harmonics 2 to 5 against the fundamental at the 200 nA pp step
+
+A figure that cannot be found is reported on stderr and the exit status is 1.
+"""
 
 
 def read_amps(path):
@@ -78,7 +70,11 @@ def step_tones(sigdir, f0, periods):
 
 
 def ip1db(steps):
-    """(ip1db_na, direction) from sorted steps, or raise when no step moves by 1 dB."""
+    """(ip1db_na, direction) from sorted steps, or raise when no step moves by 1 dB.
+
+    The point is interpolated in dB against 20 log10 amplitude between the last step inside
+    and the first step outside, because the feedback device may expand before it clips.
+    """
     g0 = steps[0][1]
     prev = (steps[0][0], 0.0)
     for amp, gain, _ in steps[1:]:
@@ -120,7 +116,8 @@ def measure(sigdir=None, f0=15e6, periods=20):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="1 dB point and THD at 15 MHz")
+    ap = argparse.ArgumentParser(description="1 dB point and THD at 15 MHz", epilog=HELP,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--f0", type=float, default=15e6, help="tone frequency, Hz")
     ap.add_argument("--periods", type=int, default=20, help="whole periods analysed")
     ap.add_argument("--dir", default=None, help="input folder (default $SIGNOFF_DIR or .)")

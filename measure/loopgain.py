@@ -1,27 +1,7 @@
 #!/usr/bin/env python3
-"""Unity-gain frequency and phase margin of a loop from its complex return ratio T(f).
-
-Input $SIGNOFF_DIR/loop.dat (option --file; folder: $SIGNOFF_DIR, default the current one),
-from an ngspice AC run, `wrdata loop.dat T` with T complex:
-
-    freq re(T) im(T)                       one complex vector
-    freq re(T) im(T) freq re(U) im(U)      more complex vectors: the x column repeats
-    freq re(T) freq im(T)                  two real vectors real(T), imag(T)
-
-After the repeated x columns are dropped, column 0 is the frequency (Hz, rising, > 0),
-columns 1 and 2 are re(T) and im(T). T is the return ratio: positive real and large at low
-frequency for negative feedback (its phase then starts near 0 and lags).
-
-  ugf_mhz  the first frequency where |T| falls through 1, interpolated linearly in
-           log|T| against log f
-  pm_deg   180 + phase(T) at the UGF in degrees, phase unwrapped from the lowest frequency
-           and interpolated linearly in log f
-
-Prints `<prefix>pm_deg = X` and `<prefix>ugf_mhz = Y` (option --prefix, default none).
-Exits non-zero with a message on stderr on a missing, empty or garbled input, when |T| is
-below 1 at the lowest frequency, when |T| never crosses 1, or when T at the lowest frequency
-is not near positive real (phase beyond +-90 deg: a sign or a broken loop).
-"""
+# ------------------------------------------------------------------------------------------
+# loopgain.py: unity-gain frequency and phase margin of a return ratio
+# ------------------------------------------------------------------------------------------
 
 import argparse
 import math
@@ -37,10 +17,20 @@ except ImportError:                      # run as a script
     import common
 
 MeasureError = common.MeasureError
+HELP = """\
+input: ngspice `wrdata loop.dat T` of the complex return ratio T from an AC run, as
+`freq re(T) im(T)`, with more complex vectors repeating the freq column, or as two real
+vectors `freq re(T) freq im(T)`. T must be large and near positive real at the lowest
+frequency.
+
+printed:
+  pm_deg             180 + phase(T) at the UGF, phase unwrapped from the lowest frequency
+  ugf_mhz            first frequency where |T| falls through 1, log-log interpolated
+"""
 
 
 def read_loop(path):
-    """freq, complex T from loop.dat (see the module docstring for the format)."""
+    """freq and complex T, with the repeated freq columns dropped."""
     a = common.drop_repeated_x(common.read_table(path))
     if a.shape[1] < 3:
         raise MeasureError(f"{path}: garbled, {a.shape[1]} distinct columns, expected "
@@ -69,18 +59,23 @@ def measure(sigdir=None, fname="loop.dat"):
     if len(below) == 0:
         raise MeasureError(f"{path}: |T| never falls through 1 up to {f[-1]:.3g} Hz "
                            f"(|T| = {mag[-1]:.3g} there)")
-    j = int(below[0])                     # first point below 1; j-1 is at or above 1
+    j = int(below[0])                     # first point below 1
     i = j - 1
     x = np.log(f[i:j + 1])
     y = np.log(mag[i:j + 1])
     frac = (0.0 - y[0]) / (y[1] - y[0])
     xu = x[0] + frac * (x[1] - x[0])
     phu = ph[i] + frac * (ph[j] - ph[i])
+    if phu > ph[0]:
+        raise MeasureError(f"{path}: T leads by {phu - ph[0]:.1f} deg at the crossover: "
+                           f"check the sign of its imaginary part")
     return {"pm_deg": 180.0 + phu, "ugf_mhz": math.exp(xu) / 1e6}
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="UGF and phase margin from a return ratio")
+    ap = argparse.ArgumentParser(description="UGF and phase margin from a return ratio",
+                                 epilog=HELP,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--file", default="loop.dat", help="input file name in the folder")
     ap.add_argument("--prefix", default="", help="prefix for the printed names")
     ap.add_argument("--dir", default=None, help="input folder (default $SIGNOFF_DIR or .)")

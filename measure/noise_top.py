@@ -1,26 +1,7 @@
 #!/usr/bin/env python3
-"""Largest noise contributors at one frequency, referred to the TIA input.
-
-Input $SIGNOFF_DIR/contrib.txt (option --file), written by the noise bench with ngspice
-`print all > contrib.txt` after a one-point `.noise v(out) Iel lin 1 15meg 15meg 1`: lines
-`name = value`, among them
-
-  inoise_spectrum = A/rtHz     the input-referred total
-  onoise_spectrum = V/rtHz     the output total
-  onoise_<k>.<path>.<model> = V/rtHz    one device's total at the output (k: n for a MOS
-                                         inside the kit's subcircuit, r for a resistor...)
-  onoise_<k>.<path>.<model>_<part> = V/rtHz   a part of it (thermal, flicker, idid, ...)
-
-A device's total is the entry without a part suffix: the line whose name, with `_<part>`
-appended, starts other lines. Each total is referred to the input by the ratio
-inoise_spectrum / onoise_spectrum. Devices are grouped by leaf instance (the path up to the
-device: x1.xrf.xmr1 and x1.xrf.xmr2 fall under x1.xrf), summing powers.
-
-Prints `top_total_fa = X` (the input-referred total, fA/rtHz, for cross-checking the bench),
-then the three largest leaf groups and the three largest devices as text lines without an
-'=' sign. Exits non-zero with a message on a missing, empty or garbled file, or when the
-totals are missing or zero.
-"""
+# ------------------------------------------------------------------------------------------
+# noise_top.py: largest input-referred noise contributors at one frequency
+# ------------------------------------------------------------------------------------------
 
 import argparse
 import math
@@ -36,6 +17,16 @@ except ImportError:                      # run as a script
 
 MeasureError = common.MeasureError
 LINE = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")   # names may hold spaces ("body 1/f noise")
+HELP = """\
+input: `print all > contrib.txt` after a one-point .noise, lines `name = value` holding
+inoise_spectrum, onoise_spectrum and one onoise_<k>.<path> total per device, each followed
+by its parts (<total>_thermal, ...). Totals are referred to the input by the ratio of the
+two spectra, and devices are grouped by leaf instance with their powers summed.
+
+printed:
+  top_total_fa       input-referred total, fA/rtHz
+The three largest leaf groups and the three largest devices follow as lines without '='.
+"""
 
 
 def read_entries(path):
@@ -63,27 +54,29 @@ def read_entries(path):
 
 
 def device_totals(entries):
-    """{device path: output noise V/rtHz} for the entries that are device totals."""
+    """{device path: output noise V/rtHz}; a total is a name others extend by `_<part>`."""
     names = [k for k in entries if k.startswith("onoise_") and k != "onoise_spectrum"]
     known = set(names)
-    # a total is a name that another name extends by `_<part>`: collect every such prefix
     parents = {o[:i] for o in names for i, c in enumerate(o) if c == "_" and o[:i] in known}
     totals = {}
     for k in (k for k in names if k in parents):      # in the file's order
         dev = k[len("onoise_"):]
-        dev = dev.split(".", 1)[1] if "." in dev else dev   # drop the kind letter
+        dev = dev.split(".", 1)[1] if "." in dev else dev   # kind letter dropped
         totals[dev] = entries[k]
     return totals
 
 
 def leaf_of(dev):
-    """x1.xrf.xmr1.nsg13_hv_nmos -> x1.xrf; x1.xcs.xm1.nsg13_lv_nmos -> x1.xcs.xm1."""
+    """Leaf group of a device path.
+
+    x1.xcore.xrf.xmr1.nsg13_hv_nmos -> x1.xcore.xrf, x1.xcs.xm1.nsg13_lv_nmos -> x1.xcs.xm1
+    """
     parts = dev.split(".")
     if len(parts) > 1:
-        parts = parts[:-1]                           # the model's own element name
-    # a MOS or resistor inside a leaf: keep leaf.device, except chains of one kind (xrf)
-    if len(parts) >= 3 and parts[1] == "xrf":
-        return ".".join(parts[:2])
+        parts = parts[:-1]                           # model's own element
+    # leaf.device, except the RF chain, which is one block at any depth
+    if "xrf" in parts[1:-1]:
+        return ".".join(parts[:parts.index("xrf", 1) + 1])
     return ".".join(parts)
 
 
@@ -108,7 +101,9 @@ def measure(folder=None, fname="contrib.txt"):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="largest input-referred noise contributors")
+    ap = argparse.ArgumentParser(description="largest input-referred noise contributors",
+                                 epilog=HELP,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--file", default="contrib.txt", help="input file name in the folder")
     ap.add_argument("--dir", default=None, help="input folder (default $SIGNOFF_DIR or .)")
     a = ap.parse_args(argv)

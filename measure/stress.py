@@ -2,12 +2,6 @@
 # ------------------------------------------------------------------------------------------
 # stress.py: device terminal-pair voltages and rated lengths
 # ------------------------------------------------------------------------------------------
-# Ratings from the SG13G2 Process Specification (sections HV-NMOS, HV-PMOS, NMOS): sg13_hv
-# gate-source, gate-drain, gate-bulk and drain-source at most 3.3 V, and that rating covers
-# hv NMOS from L = 0.6 um and hv PMOS from L = 0.5 um only, so a shorter hv device fails
-# whatever its voltages. Drain- and source-to-bulk junctions of hv devices are left out
-# because the same specification rates the junction at 12 V and BVDSS at 5.3 V minimum.
-# sg13_lv devices are held to 1.32 V on all six pairs.
 
 import argparse
 import glob
@@ -26,15 +20,20 @@ except ImportError:                      # run as a script
 MeasureError = common.MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# --- ratings ------------------------------------------------------------------------------
+# Ratings follow the SG13G2 Process Specification (sections HV-NMOS, HV-PMOS, NMOS). hv
+# junctions to bulk are left out because it rates them at 12 V, with BVDSS at least 5.3 V.
 MOS_CLASS = {"sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv",
              "sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv"}
 LIMITS = {"hv": 3.3, "lv": 1.32}
-# kit devices that are not MOS: not rated by the rule, skipped
+# kit devices without a rating
 NOT_RATED = {"rhigh", "rppd", "rsil", "cap_cmim", "cap_rfcmim", "sg13_hv_svaricap",
              "dantenna", "dpantenna"}
 GROUND = {"0", "gnd"}
 PAIRS = {"hv": [("d", "g"), ("d", "s"), ("g", "s"), ("g", "b")],
          "lv": [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]}
+# A shorter hv device fails whatever its voltages, because the 3.3 V rating starts here.
 RATED_LENGTH = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
@@ -43,12 +42,22 @@ WINDOW_ORDER = ["ramp", "pd", "active"]
 SAVE_BEGIN = "* begin save list (written by measure/stress.py --update-deck)"
 SAVE_END = "* end save list"
 MAX_DEPTH = 20
-# a device counts as over when above its rating by more than this: pd sits at vlogic = 1.32 V
-# on purpose and the solver leaves microvolts on it
+# A device counts as over only 1 mV above its rating, because pd sits at vlogic = 1.32 V on
+# purpose and the solver leaves microvolts on it.
 TOL_V = 1e-3
+HELP = """\
+input: an ngspice ASCII raw transient (`set filetype=ascii`) that saves every node of the
+flattened circuit, and the netlists it came from.
+
+printed:
+  hv_max_v, lv_max_v largest terminal-pair voltage over every hv or lv device
+  hv_over, lv_over   devices more than the margin above their rating
+  hv_short           hv devices shorter than their rated length
+The ten worst devices follow as lines without '='.
+"""
 
 
-# ------------------------------------------------------------------ netlists
+# --- netlists -----------------------------------------------------------------------------
 def logical_lines(path):
     """(line number, lower-case text) of a SPICE file: continuations joined, comments out."""
     if not os.path.isfile(path):
@@ -71,7 +80,7 @@ def logical_lines(path):
             else:
                 out.append((n, s))
     lines, control = [], False
-    for n, s in out:                      # drop .control blocks and everything after .end
+    for n, s in out:                      # no .control blocks, nothing after .end
         s = re.sub(r"\s*=\s*", "=", s.lower())
         key = s.split()[0]
         if key == ".end":
@@ -150,7 +159,7 @@ def read_netlists(paths, deck):
             elif key == ".global":
                 glob_nodes.update(toks[1:])
             elif key.startswith("."):
-                continue                                   # .include, .param, .option, ...
+                continue                                   # .include, .param, .option
             elif cur is not None:
                 cur[2].append((where, toks))
             elif path == deck:
@@ -216,7 +225,7 @@ def flatten(subckts, top, glob_nodes):
     return devices, nodes - glob_nodes
 
 
-# ------------------------------------------------------------------ waveform
+# --- waveform -----------------------------------------------------------------------------
 def read_raw_ascii(path):
     """(names, data) of an ngspice ASCII raw file: names lower case without v(), data with
     one column per variable, time first."""
@@ -289,7 +298,7 @@ def _is_float(t):
         return False
 
 
-# ------------------------------------------------------------------ windows
+# --- windows ------------------------------------------------------------------------------
 def parse_window(name, spec):
     """'10:20,35:50' (microseconds) -> [(10e-6, 20e-6), (35e-6, 50e-6)]."""
     out = []
@@ -340,7 +349,7 @@ def window_extreme(t, y, spans):
     return float(cand[k]), float(when[k])
 
 
-# ------------------------------------------------------------------ check
+# --- check --------------------------------------------------------------------------------
 def check(sigdir=None, fname="stress.raw", netlists=None, deck=None, windows=None,
           tol=TOL_V):
     """Per-device worst pair voltages. Returns (values, report lines, devices): each device a
@@ -372,7 +381,7 @@ def check(sigdir=None, fname="stress.raw", netlists=None, deck=None, windows=Non
     def volt(node):
         return zero if node in GROUND else data[:, col[node]]
 
-    # per device, pair and window: the signed extreme of V(a) - V(b)
+    # pair differences per device
     columns = [(i, a, b) for i, dev in enumerate(devices) for a, b in PAIRS[dev["cls"]]]
     diffs = np.column_stack([volt(devices[i][a]) - volt(devices[i][b]) for i, a, b in columns])
     peak = {w: window_max(t, diffs, spans[w], w, path) for w in WINDOW_ORDER}
@@ -428,7 +437,7 @@ def check(sigdir=None, fname="stress.raw", netlists=None, deck=None, windows=Non
     return values, lines, result
 
 
-# ------------------------------------------------------------------ save list
+# --- save list ----------------------------------------------------------------------------
 def save_lines(netlists=None, deck=None, width=95):
     """`.save v(..)` lines for every node of the flattened circuit, sorted."""
     netlists = netlists if netlists else sorted(glob.glob(os.path.join(ROOT, "circuits",
@@ -460,7 +469,9 @@ def update_deck(deck, lines):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="terminal-pair voltages of every kit MOS device")
+    ap = argparse.ArgumentParser(description="terminal-pair voltages of every kit MOS device",
+                                 epilog=HELP,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--dir", default=None, help="input folder (default $SIGNOFF_DIR or .)")
     ap.add_argument("--file", default="stress.raw", help="ASCII raw file name in the folder")
     ap.add_argument("--netlist", nargs="+", default=None,

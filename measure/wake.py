@@ -1,23 +1,7 @@
 #!/usr/bin/env python3
-"""Wake time: from power-down released to the 15 MHz output staying within 1 dB of final.
-
-Input $SIGNOFF_DIR/wake.dat (default folder: the current one; option --file), ngspice
-`wrdata wake.dat v(out) v(pd)`: columns `time vout time vpd` (also `time vout vpd`).
-
-  release   the first falling crossing of v(pd) through half its high level (the highest
-            v(pd) in the record) after v(pd) has been above it; linear interpolation
-  cycles    whole periods of f0 (--f0, default 15 MHz) from the release to the end of the
-            record; the amplitude of a cycle is the peak-to-peak of v(out) in it (samples in
-            the cycle and the interpolated values at its two ends)
-  final     the mean amplitude of the last 10 cycles (at least 30 cycles are needed)
-  settle_us end of the last cycle whose amplitude is outside +-1 dB of final, less the
-            release time; when none is outside, the end of the first cycle
-
-Prints settle_us, release_us (the release time) and final_pp_mv (the final amplitude).
-Exits non-zero with a message on stderr on a missing, empty or garbled input, when v(pd)
-never falls from high, with fewer than 30 cycles after release, fewer than 16 samples in a
-cycle, a final amplitude below 1 mV, or no f0 tone in the last 10 cycles.
-"""
+# ------------------------------------------------------------------------------------------
+# wake.py: settling time of the output tone after power-down release
+# ------------------------------------------------------------------------------------------
 
 import argparse
 import math
@@ -37,6 +21,17 @@ MIN_CYCLES = 30
 FINAL_CYCLES = 10
 MIN_SAMPLES = 16          # per cycle, for a peak-to-peak good to a few tenths of a dB
 MIN_FINAL_V = 1e-3
+HELP = """\
+input: ngspice `wrdata wake.dat v(out) v(pd)`, as `time vout time vpd` or `time vout vpd`.
+The release is the first fall of v(pd) through half its highest level. Each whole period
+of f0 after it has an amplitude, the peak-to-peak of v(out), and the final amplitude is the
+mean of the last 10 periods (at least 30 are needed).
+
+printed:
+  settle_us          end of the last period outside 1 dB of final, from the release
+  release_us         release time
+  final_pp_mv        final amplitude
+"""
 
 
 def release_time(t, vpd, path):
@@ -95,13 +90,15 @@ def measure(sigdir=None, f0=15e6, fname="wake.dat"):
     with np.errstate(divide="ignore"):
         dev = 20 * np.log10(np.maximum(amps, 1e-300) / final)
     outside = np.nonzero(np.abs(dev) > 1.0)[0]
-    last = int(outside[-1]) if len(outside) else 0
+    last = int(outside[-1]) if len(outside) else 0      # none outside: first period
     settle = (last + 1) / f0
     return {"settle_us": settle * 1e6, "release_us": t_r * 1e6, "final_pp_mv": final * 1e3}
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="wake time after power-down release")
+    ap = argparse.ArgumentParser(description="wake time after power-down release",
+                                 epilog=HELP,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--f0", type=float, default=15e6, help="tone frequency, Hz")
     ap.add_argument("--file", default="wake.dat", help="input file name in the folder")
     ap.add_argument("--dir", default=None, help="input folder (default $SIGNOFF_DIR or .)")

@@ -1,35 +1,7 @@
 #!/usr/bin/env python3
-"""gm/ID tables for the jolrange_tia sizing, from ngspice sweeps on the IHP SG13G2 kit.
-
-For each device and channel length, one ngspice run at the typical corner (mos_tt, 27 C):
-
-    XM1 d g 0 0 <device> w=W l=L ng=1      source and bulk at 0 V (V_SB = 0)
-    Vd  d 0 +-V_DS                         lv 0.6 V, hv 1.2 V (about half the device's range)
-    Vg  g 0  swept 0 .. +-V_GS,max         10 mV steps (lv 1.2 V, hv 3.3 V)
-
-The PSP model runs as OSDI inside the kit's subcircuit, so the operating point is read from
-the inner instance: @n.xm1.n<device>[gm], [gds], [ids], [cgg], [cgsol], [cgdol].
-PSP's cgg is the intrinsic gate capacitance only; the overlaps are separate, so
-
-    Cgg = cgg + cgsol + cgdol      (gate to all other terminals, intrinsic + overlap)
-
-Every run checks this sum against an AC run at one bias (Cgg = -Im(I_g) / (2 pi f) with the
-drain, source and bulk AC-grounded) and fails if they differ by more than 2 %.
-
-Per point the tables hold (magnitudes for the PMOS):
-    vgs_v, id_a, gm_s, gds_s, cgg_f, gm_id (1/V), gm_gds (intrinsic gain), ft_hz = gm/(2 pi Cgg),
-    id_w_ua_um (ID/W in uA/um), cgg_w_ff_um (Cgg/W in fF/um)
-
-Outputs under --out: one CSV per device (all L, with an l_um column) and summary.txt, the
-tables at gm/ID = 5, 10, 15, 20 on the strong-inversion side of the gm/ID peak.
-
-    python3 sizing/gmid.py --out build/tables
-    python3 sizing/gmid.py --out build/tables --lookup sg13_hv_nmos --l 1 --gmid 12
-
-lookup(device, l_um, gm_id, table_dir) is the function to cite from the sizing notes.
-It exits non-zero with a message on stderr when ngspice fails, prints no data, or the data is
-not finite. Dependencies: python3 standard library and numpy.
-"""
+# ------------------------------------------------------------------------------------------
+# gmid.py: gm/ID tables from ngspice sweeps on the kit
+# ------------------------------------------------------------------------------------------
 
 import argparse
 import concurrent.futures
@@ -42,7 +14,8 @@ import sys
 
 import numpy as np
 
-# Device set: model library, polarity, lengths (um), width (um, one finger), V_DS, V_GS range.
+# --- device set ---------------------------------------------------------------------------
+# V_DS near half the range, one finger, source and bulk at 0 V
 DEVICES = {
     "sg13_lv_nmos": dict(lib="cornerMOSlv.lib", pol=+1, l_um=[0.13, 0.2, 0.5, 1.0],
                          w_um=10.0, vds=0.6, vgs_max=1.2),
@@ -61,6 +34,15 @@ OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 OP_NAMES = ["gm", "gds", "ids", "cgg", "cgsol", "cgdol"]
 COLUMNS = ["device", "l_um", "w_um", "vds_v", "vsb_v", "vgs_v", "id_a", "gm_s", "gds_s",
            "cgg_f", "gm_id", "gm_gds", "ft_hz", "id_w_ua_um", "cgg_w_ff_um"]
+HELP = """\
+Every device and length is swept at mos_tt, 27 C, V_SB = 0. Under --out it writes one CSV
+per device (all lengths, l_um column) and summary.txt, the tables at gm/ID = 5, 10, 15 and
+20 on the strong-inversion side of the gm/ID peak. PMOS values are magnitudes.
+
+examples:
+  python3 sizing/gmid.py --out build/tables
+  python3 sizing/gmid.py --out build/tables --lookup sg13_hv_nmos --l 1 --gmid 12
+"""
 
 
 class GmidError(Exception):
@@ -95,12 +77,16 @@ def tag(device, l_um):
 
 
 def deck_text(device, l_um, models_dir):
-    """The ngspice deck for one device and length; writes <tag>.dat and <tag>_chk.dat."""
+    """The ngspice deck for one device and length; writes <tag>.dat and <tag>_chk.dat.
+
+    PSP runs as OSDI inside the kit's subcircuit, so the operating point is read from the
+    inner instance @n.xm1.n<device>. Its cgg is intrinsic only, and the overlaps are added.
+    """
     d = DEVICES[device]
     pol, t = d["pol"], tag(device, l_um)
     inst = f"@n.xm1.n{device}"
     ops = " ".join(f"{inst}[{n}]" for n in OP_NAMES)
-    vchk = pol * 0.5 * (d["vgs_max"] + 0.3)   # mid-range bias for the Cgg check, well on
+    vchk = pol * 0.5 * (d["vgs_max"] + 0.3)   # Cgg check bias, well on
     head = f"{device} W={d['w_um']:g}u L={l_um:g}u VDS={pol * d['vds']:g} VSB=0"
     return f"""* gm/ID sweep: {head} ({CORNER}, {TEMP_C} C)
 .lib {os.path.join(models_dir, d['lib'])} {CORNER}
@@ -174,7 +160,8 @@ def run_one(device, l_um, work, models_dir, ngspice="ngspice"):
     if len(vgs) != npts:
         raise GmidError(f"{t}: ngspice gave {len(vgs)} sweep points, expected {npts}")
     cgg_tot = cgg + cgsol + cgdol
-    # Check the op sum against the AC gate capacitance at one bias.
+
+    # op sum against the AC gate capacitance
     _, (vchk_v, cgg_ac_v) = read_columns(os.path.join(work, f"{t}_chk.dat"), 2)
     vchk, cgg_ac = float(vchk_v[0]), float(cgg_ac_v[0])
     i = int(np.argmin(np.abs(vgs - vchk)))
@@ -230,7 +217,7 @@ def strong_branch(rows):
     g = np.array([r["gm_id"] for r in rows])
     br = rows[int(np.argmax(g)):][::-1]        # falling VGS, rising gm/ID
     x = np.array([r["gm_id"] for r in br])
-    # Numerical wiggles at the very top: keep the strictly rising part only.
+    # strictly rising part, no wiggles at the top
     keep = np.concatenate(([True], np.diff(x) > 0))
     return [r for r, k in zip(br, keep) if k]
 
@@ -321,7 +308,9 @@ def build(out_dir, pdk_root, work=None, jobs=2, ngspice="ngspice", devices=None)
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="gm/ID tables for the jolrange_tia sizing, "
+                                 "from ngspice sweeps on the IHP SG13G2 kit", epilog=HELP,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", default="build/tables", help="table folder (default build/tables)")
     ap.add_argument("--work", default=None, help="ngspice run folder (default OUT/run)")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))

@@ -1,10 +1,6 @@
-"""Tests of the measure/ post scripts on signals with known answers.
-
-Inputs are written at test time into pytest's tmp folder in ngspice `wrdata` format (time
-steps deliberately uneven, fixed seeds); tests/cases/ holds one real ngspice output with the
-deck that made it. Run: python3 -m pytest -q tests
-"""
-
+# ------------------------------------------------------------------------------------------
+# test_measure.py: linearity, wake and loop gain on known signals
+# ------------------------------------------------------------------------------------------
 import math
 import os
 import subprocess
@@ -23,7 +19,7 @@ F0 = 15e6
 T0 = 1 / F0
 
 
-# ------------------------------------------------------------------ helpers
+# --- helpers ------------------------------------------------------------------------------
 def write_wrdata(path, x, *vecs, repeat_x=True):
     """ngspice wrdata layout: `x y1 x y2 ...` (repeat_x) or `x y1 y2 ...`."""
     with open(path, "w") as f:
@@ -60,7 +56,7 @@ def parse(stdout):
     return out
 
 
-# ------------------------------------------------------------------ linearity
+# --- linearity ----------------------------------------------------------------------------
 AMPS = [20.0, 50.0, 100.0, 200.0, 500.0, 1000.0, 2000.0]
 ZT = 1e6            # ohm
 
@@ -209,6 +205,10 @@ def test_lin_short_record(tmp_path):
     ("short_line", "lin_1.dat: line 4: garbled, 1 columns"),
     ("garbled_amps", "lin_amps.txt: line 3: garbled"),
     ("dup_index", "index 2 appears twice"),
+    ("empty_amps", "lin_amps.txt: empty input file"),
+    ("dup_amp", "an amplitude appears twice"),
+    ("negative_amp", "amplitude -50 nA is not positive"),
+    ("fraction_index", "index 1.5 is not a whole number"),
 ])
 def test_lin_bad_inputs(tmp_path, case, msg):
     write_lin(tmp_path, AMPS, [0, 0, -0.1, -0.3, -0.6, -1.5, -4])
@@ -228,12 +228,20 @@ def test_lin_bad_inputs(tmp_path, case, msg):
     elif case == "dup_index":
         with open(tmp_path / "lin_amps.txt", "a") as f:
             f.write("2 3000\n")
+    elif case == "empty_amps":
+        open(tmp_path / "lin_amps.txt", "w").close()
+    elif case in ("dup_amp", "negative_amp", "fraction_index"):
+        line = {"dup_amp": "1 20\n", "negative_amp": "1 -50\n",
+                "fraction_index": "1.5 50\n"}[case]
+        lines = open(tmp_path / "lin_amps.txt").readlines()
+        lines[1] = line
+        open(tmp_path / "lin_amps.txt", "w").writelines(lines)
     rc, out, err = run_cli("linearity.py", tmp_path)
     assert rc != 0 and out == ""
     assert msg in err and err.startswith("linearity: error:")
 
 
-# ------------------------------------------------------------------ wake
+# --- wake ---------------------------------------------------------------------------------
 T_HIGH, T_REL = 0.5e-6, 2.0e-6       # pd rises at 0.5 us, falls (release) at 2.0 us
 
 
@@ -309,6 +317,18 @@ def test_wake_release_uses_falling_edge_of_a_low_logic_level(tmp_path):
     assert wake.measure(str(tmp_path))["release_us"] == pytest.approx(2.0, abs=0.002)
 
 
+@pytest.mark.parametrize("h1,h2", [(1.2, 1.0), (1.0, 1.2)])
+def test_wake_release_is_the_first_fall_in_both_orders(tmp_path, h1, h2):
+    # two pd pulses of unequal height: the first fall (0.8 us) is the release either way
+    t = uneven_time(T_REL + 6e-6, T0 / 40, 9)
+    vpd = np.interp(t, [0, 0.3e-6, 0.3e-6 + 2e-9, 0.8e-6 - 1e-9, 0.8e-6 + 1e-9, 1.2e-6,
+                        1.2e-6 + 2e-9, T_REL - 1e-9, T_REL + 1e-9, 1],
+                    [0, 0, h1, h1, 0, 0, h2, h2, 0, 0])
+    vout = 1.5 + 0.05 * np.sin(2 * np.pi * F0 * t)
+    write_wrdata(tmp_path / "wake.dat", t, vout, vpd)
+    assert wake.measure(str(tmp_path))["release_us"] == pytest.approx(0.8, abs=0.002)
+
+
 @pytest.mark.parametrize("case,msg", [
     ("missing", "wake.dat: missing input file"),
     ("empty", "wake.dat: empty input file"),
@@ -318,6 +338,7 @@ def test_wake_release_uses_falling_edge_of_a_low_logic_level(tmp_path):
     ("notone", "no 15 MHz tone"),
     ("pdlow", "v(pd) is never high"),
     ("nofall", "no release"),
+    ("rising_only", "no release"),
 ])
 def test_wake_bad_inputs(tmp_path, case, msg):
     p = tmp_path / "wake.dat"
@@ -339,12 +360,17 @@ def test_wake_bad_inputs(tmp_path, case, msg):
     elif case == "nofall":
         t = uneven_time(4e-6, T0 / 40, 3)
         write_wrdata(p, t, 1.5 + 0.05 * np.sin(2 * np.pi * F0 * t), np.full_like(t, 1.2))
+    elif case == "rising_only":
+        # pd the wrong way up: low, then high from 2 us to the end
+        t = uneven_time(T_REL + 6e-6, T0 / 40, 4)
+        vpd = np.interp(t, [0, T_REL - 1e-9, T_REL + 1e-9, 1], [0, 0, 1.2, 1.2])
+        write_wrdata(p, t, 1.5 + 0.05 * np.sin(2 * np.pi * F0 * t), vpd)
     rc, out, err = run_cli("wake.py", tmp_path)
     assert rc != 0 and out == ""
     assert msg in err and err.startswith("wake: error:")
 
 
-# ------------------------------------------------------------------ loop gain
+# --- loop gain ----------------------------------------------------------------------------
 def two_pole(f, t0, p1, p2):
     s = 1j * f
     return t0 / ((1 + s / p1) * (1 + s / p2))
@@ -421,6 +447,12 @@ def test_loop_first_crossing_in_both_orders(tmp_path, ph1, ph2):
     assert v["pm_deg"] == pytest.approx(180 + (-10 + frac * (ph1 + 10)), abs=0.05)
 
 
+def test_loop_conjugated_return_ratio_fails(tmp_path):
+    write_loop(tmp_path / "loop.dat", FREQ, np.conj(two_pole(FREQ, 1000.0, 1e4, 20e6)))
+    rc, out, err = run_cli("loopgain.py", tmp_path)
+    assert rc != 0 and out == ""
+
+
 def test_loop_real_ngspice_output():
     # tests/cases/loop_2pole.dat: ngspice 45 from tests/cases/loop_2pole.sp
     v = loopgain.measure(CASES, "loop_2pole.dat")
@@ -463,7 +495,7 @@ def test_loop_bad_inputs(tmp_path, case, msg):
     assert msg in err and err.startswith("loopgain: error:")
 
 
-# ------------------------------------------------------------------ common reader
+# --- common reader ------------------------------------------------------------------------
 def test_reader_header_and_comments(tmp_path):
     p = tmp_path / "x.dat"
     p.write_text("# made by hand\ntime v(out)\n 0 1\n 1 2\n\n 2 3\n")

@@ -1,5 +1,6 @@
-"""Tests of measure/noise_top.py on synthetic noise summaries with known answers."""
-import math
+# ------------------------------------------------------------------------------------------
+# test_noise_top.py: noise ranking on synthetic summaries
+# ------------------------------------------------------------------------------------------
 import os
 import sys
 
@@ -7,7 +8,6 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 import noise_top  # noqa: E402
-
 
 
 def write(tmp_path, lines, name="contrib.txt"):
@@ -49,6 +49,33 @@ def test_order_both_ways(tmp_path):
     assert g2[0][0] == "x1.xrf" and g2[1][0] == "x1.xcs.xm1"
 
 
+@pytest.mark.parametrize("rf,first,second", [((3e-8, 6e-8), "xmr2", "xmr1"),
+                                             ((6e-8, 3e-8), "xmr1", "xmr2")])
+def test_device_order_both_ways(tmp_path, rf, first, second):
+    _, _, devs = noise_top.measure(write(tmp_path, summary(rf=rf, m1=1e-8)))
+    assert devs[0][0] == f"x1.xrf.{first}.nsg13_hv_nmos"
+    assert devs[1][0] == f"x1.xrf.{second}.nsg13_hv_nmos"
+    assert devs[0][1] == pytest.approx(60e-15) and devs[1][1] == pytest.approx(30e-15)
+
+
+def test_input_referral_follows_the_ratio(tmp_path):
+    # inoise twice as large: every input-referred figure doubles (inverted ratio: 1e12 off)
+    lines = summary()
+    lines[1] = "inoise_spectrum = 2.0e-13"
+    total, groups, devs = noise_top.measure(write(tmp_path, lines))
+    assert total == pytest.approx(2e-13)
+    assert groups[0][1] == pytest.approx(100e-15) and devs[0][1] == pytest.approx(100e-15)
+
+
+def test_rf_chain_inside_the_core_is_one_block(tmp_path):
+    # the channel places RF inside the core: x1.xcore.xrf.xmr<k> falls under x1.xcore.xrf
+    lines = [ln.replace("x1.xrf.", "x1.xcore.xrf.").replace("x1.xcs.", "x1.xcore.xcs.")
+             for ln in summary(m1=4.5e-8)]
+    _, groups, _ = noise_top.measure(write(tmp_path, lines))
+    assert groups[0][0] == "x1.xcore.xrf" and groups[0][1] == pytest.approx(50e-15)
+    assert groups[1][0] == "x1.xcore.xcs.xm1" and groups[1][1] == pytest.approx(45e-15)
+
+
 def test_main_prints(tmp_path, capsys):
     assert noise_top.main(["--dir", write(tmp_path, summary())]) == 0
     out = capsys.readouterr().out.splitlines()
@@ -77,3 +104,27 @@ def test_no_totals(tmp_path, capsys):
     lines = [ln for ln in summary() if not ln.startswith("inoise_spectrum")]
     assert noise_top.main(["--dir", write(tmp_path, lines)]) == 1
     assert "no inoise_spectrum" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line,msg", [
+    ("onoise_n.x1.xrf.xmr1 3e-8", "not `name = value`"),
+    ("onoise_n.x1.xrf.xmr1 = -3e-8", "is not a noise density"),
+    ("onoise_n.x1.xrf.xmr1 = nan", "is not a noise density"),
+])
+def test_bad_lines(tmp_path, capsys, line, msg):
+    lines = summary()
+    lines[4] = line
+    assert noise_top.main(["--dir", write(tmp_path, lines)]) == 1
+    assert msg in capsys.readouterr().err
+
+
+def test_zero_output_total(tmp_path, capsys):
+    lines = summary()
+    lines[2] = "onoise_spectrum = 0"
+    assert noise_top.main(["--dir", write(tmp_path, lines)]) == 1
+    assert "no onoise_spectrum (or zero)" in capsys.readouterr().err
+
+
+def test_no_devices(tmp_path, capsys):
+    assert noise_top.main(["--dir", write(tmp_path, summary()[:3])]) == 1
+    assert "no device contributions" in capsys.readouterr().err

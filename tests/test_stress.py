@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # test_stress.py: stress check on records with known answers
 # ------------------------------------------------------------------------------------------
-# Synthetic netlists and ASCII raw records are written into pytest's tmp folder (uneven time
-# steps, fixed seeds); tests/cases/stress_small.* is one real ngspice 45 record with its deck.
 import os
 import subprocess
 import sys
@@ -129,7 +127,7 @@ def run_cli(d, *extra):
     return p.returncode, p.stdout, p.stderr
 
 
-# ------------------------------------------------------------------ known answers
+# --- known answers ------------------------------------------------------------------------
 def test_known_answer(tmp_path):
     values, lines, devs = stress.check(**args(make_case(tmp_path)))
     assert values["hv_max_v"] == pytest.approx(3.4, abs=1e-9)
@@ -220,7 +218,7 @@ def test_real_ngspice_record():
     assert d["x1.xm2"]["windows"]["active"] == (pytest.approx(1.2, abs=1e-6), "g-s")
 
 
-# ------------------------------------------------------------------ junctions and lengths
+# --- junctions and lengths ----------------------------------------------------------------
 RATED = """\
 * synthetic cell: junction pairs and rated lengths
 .subckt cell a c vdd vss
@@ -300,7 +298,7 @@ def test_garbled_length(tmp_path):
     fails(d, "garbled number")
 
 
-# ------------------------------------------------------------------ failures
+# --- failures -----------------------------------------------------------------------------
 def fails(d, match, *extra):
     rc, out, err = run_cli(d, *extra)
     assert rc != 0
@@ -334,6 +332,36 @@ def test_missing_file(tmp_path):
     d = make_case(tmp_path)
     os.remove(os.path.join(d, "stress.raw"))
     fails(d, "missing input file")
+
+
+def test_empty_file(tmp_path):
+    d = make_case(tmp_path)
+    open(os.path.join(d, "stress.raw"), "w").close()
+    fails(d, "empty input file")
+
+
+def test_binary_record(tmp_path):
+    d = make_case(tmp_path)
+    p = os.path.join(d, "stress.raw")
+    text = open(p).read().split("Values:")[0]
+    open(p, "wb").write(text.encode() + b"Binary:\n" + bytes(range(256)))
+    fails(d, "binary raw file")
+
+
+def test_garbled_variable_line(tmp_path):
+    d = make_case(tmp_path)
+    p = os.path.join(d, "stress.raw")
+    lines = open(p).read().splitlines()
+    k = next(i for i, ln in enumerate(lines) if "v(x1.s1)" in ln)
+    lines[k] = "\tv(x1.s1)"
+    open(p, "w").write("\n".join(lines) + "\n")
+    fails(d, "garbled variable line")
+
+
+def test_empty_netlist(tmp_path):
+    d = make_case(tmp_path)
+    open(os.path.join(d, "cell.spice"), "w").close()
+    fails(d, "unknown device model 'cell'")
 
 
 def test_missing_netlist(tmp_path):

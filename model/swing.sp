@@ -1,0 +1,60 @@
+model swing: open-loop gain at 15 MHz against output amplitude
+* ------------------------------------------------------------------------------------------
+* swing.sp: open-loop describing function at 15 MHz
+* ------------------------------------------------------------------------------------------
+.include blocks.inc
+.include op.inc
+.include swing.inc
+.param amp=0.2m offset=0
+
+* --- blocks as in the channel, in driven from its own level ---------------------------------
+Vdd   vdd  0    {vdd}
+Iref  0    iref dc 20u
+Rsrc  iref 0    10meg
+Csrc  iref 0    1p
+Vpd   pds  0    0
+Rpd   pds  pd   1k
+XBIAS iref pd   vbp  vbpc vbn  vbnc vhold vdd 0 tia_bias
+XCORE in   xo   fb   vctrl vctrl vbp vbpc vbn vbnc vhold pd vdd 0 tia_core
+XSF   xo   fb   vbp  vbn  pd   vdd  0    tia_sf
+XBUF  fb   out  vbp  vbpc vdd  0    tia_buf
+Cload out  0    2p
+Vin   in   0    dc {in_v} sin({in_v + offset} {amp} 15meg)
+.option reltol=1e-4 method=gear
+.nodeset v(vctrl)={vctrl_v} v(fb)={fb_v} v(xo)={xo_v}
+.save v(in) v(fb) v(out)
+
+.control
+* fb amplitudes aimed at, in V, through the small-signal gain at 15 MHz
+compose av values 0.03 0.15 0.3 0.4 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 1.0
+echo "# index amplitude_mv offset_mv fb_shift_mv" > swing_amps.txt
+
+* 10 periods each, the last 6 read. The closed loop holds fb's mean at in's level, so in's DC
+* is moved against the mean shift of fb, predicted from the last step as growing with the
+* square of the amplitude
+set shift = 0
+let first = const.av[0]/a15
+set previous = "$&first"
+set offset = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let ampv = const.av[$k]/a15
+  let apm = ampv*1e3
+  let open_shift = $shift + a_dc*$offset
+  let offv = open_shift*(ampv/$previous)^2/a_dc
+  alterparam amp = $&ampv
+  alterparam offset = $&offv
+  reset
+  tran 0.5n 0.6667u 0 0.5n
+  meas tran fb_mean avg v(fb) from=0.2667u to=0.6667u
+  let shiftv = fb_mean - fb_v
+  let offm = offv*1e3
+  let shm = shiftv*1e3
+  wrdata swing_{$k}.dat v(in) v(fb) v(out)
+  echo "$k $&apm $&offm $&shm" >> swing_amps.txt
+  set shift = "$&shiftv"
+  set offset = "$&offv"
+  set previous = "$&ampv"
+  destroy all
+end
+.endc
+.end

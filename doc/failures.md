@@ -170,3 +170,30 @@ The runs in this section are `signoff sim` runs of the schematic, one bench at o
     there and grows 20 dB a decade with amplitude. No fix: THD is a stretch row. An alpha
     nearer n/2 at the low-V_ov corners, or more V_ov, would move it; alpha is a capacitor
     ratio and cannot follow n over the corners.
+
+## 10. Model
+
+42. **Two real poles misfit the open loop by 8 % at 15 MHz.** The core's gain falls more slowly
+    than one pole from 1 to 10 MHz (308 at 100 kHz, 216 at 5 MHz), so a two-pole fit put
+    |A(15 MHz)| at 158 against 147 and Zt at 15 MHz 4 % high (tt, model bench, extracted core).
+    Fix: the open loop is fitted with two poles and a zero (a doublet near 2.3 and 3.3 MHz and
+    a pole near 14 MHz); the misfit is 4 % rms from 100 kHz to 200 MHz and Zt at 15 MHz lands
+    within 1 % of the transistors.
+43. **The gate network's scale was lost in the line fit.** With only v(gate)/v(fb) and Y12, the
+    fit traded the divider's capacitance against r_gate (13 nF and 23 ohm, the same corner),
+    because both are ratios. Fix: the in-driven run also records v(gate)/v(in), which the
+    line's own capacitance sets against the divider's, and the joint fit gives 811 fF and
+    360 kohm at tt.
+44. **The open loop's fb mean drifted 47 to 103 mV at large swing.** With in forced, nothing
+    holds fb's mean at in's level as the closed loop does, so the open-loop gain was read at a
+    shifted operating point. Fix: the swing bench moves in's DC against the drift, predicted
+    from the previous step as growing with the square of the amplitude; the residual drift is
+    5 to 11 mV and is recorded with each step.
+45. **The model's 1 dB point is 13 to 20 % above the transistors' at tt and ff_hot.** It is a
+    describing function of the open loop at 15 MHz, read with a pure sine at in. In the closed
+    loop the harmonics of fb come back to in through the line (a 1300 nA pp transient at
+    ss_hot put 5 % second and 4 % third harmonic on v(in)), and the core mixes them back onto
+    the fundamental, so the transistors compress sooner (-1.45 dB against -0.99 dB at
+    1300 nA pp, ff_hot). At ss_cold, where the triode law limits, model and transistors agree
+    (865 and 866 nA pp). No fix in the model: the dynamic-range row is read from it, and the
+    datasheet prints the transistors' compression beside it.
