@@ -10,11 +10,12 @@ Design review
 
 The plan was reviewed by reading before any design work (R1 to R8, L1 to L6), the first cut was
 reviewed with its netlists and a sign-off run (the second review's case 1, R9 to R11, L7 to L9),
-and each finding was fixed in the architecture or the circuit. A row named below is a row of the
-project's sign-off configurations: ``signoff/tia.toml`` (the locked rows, with the drawn core
-extracted), ``signoff/tia_core.toml`` (the drawn core alone) and ``signoff/tia_schematic.toml``
-(own rows that probe inside the core's schematic). Rows run at the five corners tt, ss_cold,
-ss_hot, ff_cold and ff_hot unless the row says otherwise.
+and each finding was fixed in the architecture or the circuit. Cases 2 to 4 come from the model
+bench's runs and the planted bias fault, worked as failing cases of the model. A row named below
+is a row of the project's sign-off configurations: ``signoff/tia.toml`` (the locked rows, with
+the drawn core extracted), ``signoff/tia_core.toml`` (the drawn core alone) and
+``signoff/tia_schematic.toml`` (own rows that probe inside the core's schematic). Rows run at
+the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot unless the row says otherwise.
 
 2. Findings
 -----------
@@ -46,7 +47,8 @@ the test or run that would fail if it came back.
      - serious
      - V_ov of about 0.8 V at tt, and the gate bootstrap replaces the quadratic term -n/2 by
        alpha - n/2.
-     - Row ``compression``; the crossings run (``doc/crossings.md``).
+     - Row ``compression``; the crossings run (``doc/crossings.md``); the model bench's 1 dB
+       point beside the transistors' at each corner (README, section 2).
    * - R3
      - A 20 uA diode mirrored 100 times puts about 365 fA/rtHz at the input.
      - serious
@@ -120,8 +122,9 @@ the test or run that would fail if it came back.
    * - L4
      - The line raises RF's noise by about 35 %.
      - lesser
-     - Counted in the noise budget.
-     - Row ``noise``.
+     - Counted in the noise budget and in the model as 4kT Re(Y11) of the fitted line.
+     - Row ``noise``; row ``model_agreement``, whose model prints the line's part (about
+       164 fA/rtHz at tt against 132 fA/rtHz for 4kT/R, +54 % in power).
    * - L5
      - The linearity script must find the first 1 dB move either way.
      - lesser
@@ -154,3 +157,27 @@ the test or run that would fail if it came back.
      - serious
      - vctrl actively held in power-down at RF's turn-on point.
      - Row ``wake`` (from a ramp with pd high) and own row ``wake_after_active``.
+   * - Case 2
+     - The model's compression from the bootstrapped triode law alone: with V_ov about 1.05 V
+       and n - 2 alpha about 0.23 at tt the law moves 1 dB only near 4 uA pp, while the
+       transistors compress at 1155 nA pp as fb nears vss, so the dynamic range would read
+       about 11 dB high.
+     - serious
+     - The model takes the open loop's describing function at 15 MHz from a swing bench on the
+       blocks (with in's DC servoed so fb's mean stays at in's level) and combines it with the
+       exact law; the rest of the gap, 13 to 20 % at tt and ff, is recorded (failure 45).
+     - Rows ``dynamic_range`` and ``compression``; the model's 1 dB point beside the
+       transistors' in the README.
+   * - Case 3
+     - The model's noise must hold to the transistors' .noise within 1.5 dB on the 10 to
+       20 MHz integral, at the same corner and on the same netlists.
+     - serious
+     - Block benches on the extracted core give the line's two-port, the input node's
+       admittance and the open-loop input voltage noise; the line's noise is 4kT Re(Y11).
+     - Row ``model_agreement`` at every corner.
+   * - Case 4
+     - A bias slip the model must see: the vbp diode drawn at the cascodes' 0.5 um instead of
+       the loads' 1 um cuts the core's current, and peaking and Zt rise.
+     - serious
+     - None needed in the design: it is a planted fault.
+     - Fault ``vbp_diode_length`` in ``signoff/tia.toml``, caught by row ``peaking``.

@@ -26,7 +26,7 @@ Vin   in   0    dc {in_v} sin({in_v + offset} {amp} 15meg)
 
 .control
 * fb amplitudes aimed at, in V, through the small-signal gain at 15 MHz
-compose av values 0.03 0.15 0.3 0.4 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 1.0
+compose av values 0.03 0.15 0.3 0.4 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 1.0 1.25 1.6
 echo "# index amplitude_mv offset_mv fb_shift_mv" > swing_amps.txt
 
 * 10 periods each, the last 6 read. The closed loop holds fb's mean at in's level, so in's DC
@@ -36,7 +36,7 @@ set shift = 0
 let first = const.av[0]/a15
 set previous = "$&first"
 set offset = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let ampv = const.av[$k]/a15
   let apm = ampv*1e3
   let open_shift = $shift + a_dc*$offset

@@ -299,8 +299,10 @@ def compression_curve(line, amp, amplitudes_pp, f=F_SIGNAL):
     """[(amplitude pp, gain change dB, law THD dBc, note)] at f.
 
     The open-loop gain and the buffer's gain are taken at the fb amplitude that the current
-    makes (swing records, fixed-point steps), and the feedback device follows its exact law.
+    makes (swing records, solved by bisection), and the feedback device follows its exact law.
     A note says where a step left the law (ceiling) or the swing record."""
+    if not amp.swing:
+        raise ModelError("amplifier: no swing record")
     n_eff = effective_n(line, f)
     a_small = open_loop(f, amp)
     z_small = abs(zt_fb(f, line, amp))
@@ -311,23 +313,29 @@ def compression_curve(line, amp, amplitudes_pp, f=F_SIGNAL):
             rows.append((amplitude, math.nan, math.nan, "ceiling"))
             continue
         thd = 10 * math.log10(max(float(np.sum(h[1:] ** 2)), 1e-300) / h[0] ** 2)
-        u, gain, note = z_small * amplitude / 2 * law_gain, None, ""
-        for _ in range(100):
+        u_top = max(p[0] for p in amp.swing)
+        if amp.swing_out:
+            u_top = min(u_top, max(p[0] for p in amp.swing_out))
+
+        def balance(u):
+            """fb amplitude that the loop makes at u, less u, and the gain change there."""
             ratio = interpolate(amp.swing, u)
             ratio_out = interpolate(amp.swing_out, u) if amp.swing_out else 1.0
-            if ratio is None or ratio_out is None:
-                note = "beyond swing record"
-                break
             loop = abs(zt_fb(f, line, amp, a=a_small * ratio)) / z_small * law_gain
-            u_next = z_small * loop * amplitude / 2
-            gain = loop * abs(ratio_out)
-            if abs(u_next - u) < 1e-7:
-                break
-            u = 0.5 * (u + u_next)
+            return z_small * loop * amplitude / 2 - u, loop * abs(ratio_out)
+
+        gain, note = None, ""
+        if balance(u_top)[0] > 0:
+            note = "beyond swing record"
         else:
-            note = "no fixed point"
-        if note:
-            gain = None
+            low, high = 0.0, u_top
+            for _ in range(60):
+                mid = (low + high) / 2
+                if balance(mid)[0] > 0:
+                    low = mid
+                else:
+                    high = mid
+            gain = balance((low + high) / 2)[1]
         rows.append((amplitude, 20 * math.log10(gain) if gain else math.nan, thd, note))
     return rows
 

@@ -61,3 +61,17 @@ def test_missing_instance_fails():
     partial = {k: v for k, v in bench.items() if k != "xbuf"}
     with pytest.raises(AssertionError):
         differences(partial, CHANNEL)
+
+
+def top_instances(path):
+    """Top-level instance lines of a deck, vss written as 0 there."""
+    lines = [ln.split() for ln in open(os.path.join(ROOT, path)).read().lower().splitlines()
+             if ln[:1] == "x"]
+    return {ln[0]: ([n if n != "0" else "vss" for n in ln[1:-1]], ln[-1]) for ln in lines}
+
+
+@pytest.mark.parametrize("deck", ["model/line.sp", "model/open.sp", "model/gm.sp",
+                                  "model/swing.sp"])
+def test_model_block_benches_wire_the_channel(deck):
+    # the blocks at top level, with the channel's nets; only sources hold in, fb, xo or vctrl
+    assert differences(top_instances(deck), CHANNEL) == []
