@@ -82,8 +82,11 @@ def log_figures(path, needed=()):
     return found
 
 
-def read_columns(path, needed):
-    """Columns by name from a file whose first line is `# name name ...`."""
+def read_columns(path, needed, nan_ends=False):
+    """Columns by name from a file whose first line is `# name name ...`.
+
+    With nan_ends, rows from the first non-finite value on are dropped: the model writes nan
+    where an amplitude lies beyond its swing record."""
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: missing")
     names, rows = None, []
@@ -109,6 +112,8 @@ def read_columns(path, needed):
                 raise DatasheetError(f"{path}: line {line_number}: {len(values)} values under "
                                      f"{len(names)} column names")
             if not all(math.isfinite(v) for v in values):
+                if nan_ends and rows:
+                    break
                 raise DatasheetError(f"{path}: line {line_number}: a value is not finite")
             rows.append(values)
     if names is None or not rows:
@@ -667,7 +672,7 @@ def compression_plot(run, model_folder):
         amplitude, change = transistor_compression(run.spec_folder("tia", "linearity", corner))
         axes.semilogx(amplitude, change, color=color, marker="o", markersize=3, label=corner)
         model = read_columns(os.path.join(model_folder, corner, "model_compression.txt"),
-                             MODEL_COMPRESSION)
+                             MODEL_COMPRESSION, nan_ends=True)
         axes.semilogx(model["amplitude_pp_na"], model["gain_change_db"], color=color,
                       linestyle="--")
     axes.plot([], [], color="k", marker="o", markersize=3, label="transistors")

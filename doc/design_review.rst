@@ -89,7 +89,7 @@ the test or run that would fail if it came back.
      - Every hv NMOS at 0.6 um or longer and every hv PMOS at 0.5 um or longer; the check
        holds gate pairs and drain-source to 3.3 V and leaves junctions out (12 V junction,
        5.3 V BVDSS); the release and entry transients mended (failures 27 to 33).
-     - Own rows ``stress_hv`` (3.27 V worst, ff_cold, signoff run of 2026-12-23 03:20), ``stress_hv_length`` and
+     - Own rows ``stress_hv`` (3.27 V worst, ff_cold, signoff run of 2026-12-23 06:58), ``stress_hv_length`` and
        ``stress_lv``; ``tests/test_stress.py`` covers each rule.
    * - R10
      - The capacitors alone exceed the element's footprint.

@@ -136,6 +136,9 @@ def main():
                 state = "pending"
             elif not found:
                 state = "not measured"
+            elif ((row.get("min") is not None and bad < row["min"])
+                  or (row.get("max") is not None and bad > row["max"])):
+                state = "missed"
             else:
                 state = "met"
             text = lambda v: f"{v:.4g}" if v is not None else "-"

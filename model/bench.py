@@ -164,6 +164,8 @@ def run(folder, deck, simulator="ngspice"):
     if rc != 0 or fatal:
         raise BenchError(f"{deck}: ngspice failed (exit {rc}): "
                          f"{fatal[0].strip() if fatal else 'see ' + log}")
+    if "transient op" in text.lower():
+        print(f"note: {deck}: the operating point came from ngspice's transient fallback")
     return text
 
 

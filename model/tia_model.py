@@ -12,9 +12,8 @@ import numpy as np
 
 K_BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
-BAND = (10e6, 20e6)
 F_SIGNAL = 15e6
-BAND_POINTS = 101
+BAND_POINTS = 101             # the noise bench's 10 to 20 MHz grid
 THD_AMPLITUDE = 200e-9          # A pp
 ONE_DB = 1.0
 

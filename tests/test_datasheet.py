@@ -348,3 +348,21 @@ def test_failure_leaves_the_previous_sheet(case):
     assert result.returncode != 0
     assert (out / "datasheet.md").read_text() == "previous\n"
     assert sorted(os.listdir(out)) == ["datasheet.md"]
+
+
+def test_model_compression_stops_at_its_record(tmp_path):
+    path = tmp_path / "model_compression.txt"
+    path.write_text("# amplitude_pp_na gain_change_db thd_dbc\n200 -0.01 -45\n800 -0.2 -33\n"
+                    "1600 nan -28\n2000 -3.0 -20\n")
+    columns = datasheet.read_columns(str(path), ["amplitude_pp_na", "gain_change_db"],
+                                     nan_ends=True)
+    assert list(columns["amplitude_pp_na"]) == [200, 800]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_columns(str(path), ["amplitude_pp_na"])
+
+
+def test_model_compression_nan_first_fails(tmp_path):
+    path = tmp_path / "model_compression.txt"
+    path.write_text("# amplitude_pp_na gain_change_db thd_dbc\n200 nan -45\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_columns(str(path), ["amplitude_pp_na"], nan_ends=True)

@@ -7,7 +7,8 @@ long-channel triode sg13_hv NMOS (8 series units of 0.3 um x 5 um), whose gate i
 loop against a zero-TC on-chip reference, so the transimpedance is untrimmed over process, 3.0 to
 3.6 V and 0 to 70 C. The line's distributed gate (about 55 fF) is driven at about half of the
 output swing by a capacitive divider, which flattens the feedback and linearises the triode law.
-Power-down comes from 1.2 V logic.
+Power-down comes from 1.2 V logic. The datasheet (doc/datasheet.md) gives every figure with its
+source; this file gives the design, its results and how they are made.
 
 ## 1. Block diagram
 
@@ -31,7 +32,7 @@ The channel `tia_channel` has the ports listed in the following table.
 | port | direction | function |
 |---|---|---|
 | in | input | element bottom electrode; its DC is set inside, the element bias is the bench's |
-| out | output | buffer output, drives 2 pF; DC 1.709 V (ff_hot) to 2.002 V (ss_cold) in the ac bench of the run of 2026-12-23 03:20, extracted core |
+| out | output | buffer output, drives 2 pF; DC 1.709 V (ff_hot) to 2.002 V (ss_cold) in the ac bench of the run of 2026-12-23 06:58, extracted core |
 | iref | input | 20 uA into the pin |
 | pd | input | power-down, active high, 1.2 V logic |
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V |
@@ -51,31 +52,41 @@ schematic. The table is written by doc/results_table.py from the sign-off run na
 
 | row | limit | at tt | worst (where) | status | source |
 |---|---|---|---|---|---|
-| function_typical | 0.75 to 1.3 Mohm | 1.07 | 1.07 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| function | 0.75 to 1.3 Mohm | 1.07 | 1.098 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| transimpedance | 0.75 to 1.3 Mohm | - | 1.142 (ss_cold sample 13) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| bandwidth | >= 18 MHz | - | 20.32 (ss_hot sample 9) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| peaking | <= 2 dB | 1.249 | 1.249 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| tia_loop_stability | >= 45 deg | 65.95 | 65.95 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| replica_loop_stability | >= 50 deg | 88.59 | 70.13 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| noise | <= 300 fA/rtHz | 188.7 | 211.6 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| noise_stretch | <= 200 fA/rtHz | 188.7 | 211.6 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| compression | >= 400 nA pp | 1155 | 821.8 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| thd_stretch | <= -40 dBc | -40.08 | -30.07 (ss_cold) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| dynamic_range | >= 40 dB | - | - () | pending | none, signoff run of 2026-12-23 03:20 |
-| model_agreement | <= 1.5 dB | - | - () | pending | none, signoff run of 2026-12-23 03:20 |
-| supply_active | <= 4.5 mA | 3.267 | 3.267 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| supply_powerdown | <= 5 uA | 1.371 | 2.038 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| wake | <= 2 us | 0.9333 | 1.467 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| wake_after_active | <= 2 us | 0.4667 | 0.7333 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
-| stress_hv | <= 3.3 V | 3.015 | 3.27 (ff_cold) | met | schematic, signoff run of 2026-12-23 03:20 |
-| stress_hv_length | <= 0 devices | 0 | 0 (tt) | met | schematic, signoff run of 2026-12-23 03:20 |
-| stress_lv | <= 1.32 V | 1.046 | 1.12 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
-| reference_tc | -300 to 300 ppm/K | -15.87 | 12.04 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
-| reference_tc_applied | <= -1500 ppm/K | -2266 | -2266 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
-| saturation | >= 0 mV | 660.6 | 20 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
-| replica_loop_crossing | >= 50 deg | - | 125 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 03:20 |
-| rf_dc | 0.8 to 1.25 Mohm | 0.9611 | 0.8487 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 03:20 |
+| function_typical | 0.75 to 1.3 Mohm | 1.07 | 1.07 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| function | 0.75 to 1.3 Mohm | 1.07 | 0.9515 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| transimpedance | 0.75 to 1.3 Mohm | - | 0.9052 (ff_cold sample 18) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| bandwidth | >= 18 MHz | - | 20.32 (ss_hot sample 9) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| peaking | <= 2 dB | 1.249 | 1.249 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| tia_loop_stability | >= 45 deg | 65.95 | 65.95 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| replica_loop_stability | >= 50 deg | 88.59 | 70.13 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| noise | <= 300 fA/rtHz | 188.7 | 211.6 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| noise_stretch | <= 200 fA/rtHz | 188.7 | 211.6 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| compression | >= 400 nA pp | 1155 | 821.8 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| thd_stretch | <= -40 dBc | -40.08 | -30.07 (ss_cold) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| dynamic_range | >= 40 dB | 57.61 | 53.14 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| model_agreement | <= 1.5 dB | 0.1263 | 0.2216 (ss_cold) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| supply_active | <= 4.5 mA | 3.267 | 3.267 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| supply_powerdown | <= 5 uA | 1.371 | 2.038 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| wake | <= 2 us | 0.9333 | 1.467 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| wake_after_active | <= 2 us | 0.4667 | 0.7333 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| stress_hv | <= 3.3 V | 3.015 | 3.27 (ff_cold) | met | schematic, signoff run of 2026-12-23 06:58 |
+| stress_hv_length | <= 0 devices | 0 | 0 (tt) | met | schematic, signoff run of 2026-12-23 06:58 |
+| stress_lv | <= 1.32 V | 1.046 | 1.12 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 06:58 |
+| reference_tc | -300 to 300 ppm/K | -15.87 | -38.16 (ss_cold) | met | schematic, signoff run of 2026-12-23 06:58 |
+| reference_tc_applied | <= -1500 ppm/K | -2266 | -2266 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 06:58 |
+| saturation | >= 0 mV | 660.6 | 20 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 06:58 |
+| replica_loop_crossing | >= 50 deg | - | 125 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 06:58 |
+| rf_dc | 0.8 to 1.25 Mohm | 0.9611 | 0.8487 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+
+The model bench at each corner gives the figures in the following table, beside the transistors' (signoff run of 2026-12-23 06:58, block benches and channel on the drawn core extracted, the rest schematic). The transistors' transimpedance is the ac bench's, their noise the channel's .noise, their 1 dB point the linearity bench's, and their dynamic range is computed from those two as the model's is. The table is written by `doc/results_table.py RUN --model`.
+
+| corner | Zt 15 MHz model / transistors (Mohm) | noise model / transistors (fA/rtHz) | noise error (dB) | 1 dB point model / transistors (nA pp) | dynamic range model / transistors (dB) |
+|---|---|---|---|---|---|
+| tt | 1.066 / 1.076 | 191.5 / 188.7 | 0.13 | 1300 / 1155 | 57.6 / 56.7 |
+| ss_cold | 1.108 / 1.110 | 178.0 / 173.5 | 0.22 | 866 / 866 | 54.7 / 54.9 |
+| ss_hot | 1.050 / 1.018 | 201.4 / 196.8 | 0.20 | 818 / 822 | 53.1 / 53.4 |
+| ff_cold | 0.938 / 0.955 | 187.3 / 185.7 | 0.07 | 1651 / 1367 | 59.9 / 58.3 |
+| ff_hot | 0.961 / 0.964 | 212.1 / 211.6 | 0.02 | 1295 / 1089 | 56.7 / 55.2 |
 
 The ac bench at the five corners without mismatch, same run, gives the figures in the following
 table (drawn core extracted, the rest schematic).
@@ -97,7 +108,20 @@ corners leave out were run once outside CI, and every row held there (doc/crossi
 crossing with vctrl highest (ss, low passives, 70 C, 3.0 V) is kept as a corner of
 signoff/tia_schematic.toml, where its saturation margin is 20 mV.
 
-## 3. Drawn core
+## 3. Model
+
+The noise and error model (model/tia_model.py) is written as its equations in SI units. Its
+command bench (model/bench.py, bench `model` of signoff/tia.toml) runs at each corner on the same
+netlists as the rows, the drawn core extracted: an operating point of the channel, then block
+benches that hold in, fb or xo to measure the feedback line's two-port and triode law (R, C_G,
+C_B, alpha, C_div, r_gate, V_ov, n), the input node's capacitance, the open loop's gain, poles
+and input voltage noise, gm, and the open loop's describing function at 15 MHz. The equations
+then give Zt(f), the input noise density with its parts, the compression curve and the dynamic
+range, and the bench runs the channel's own .noise for the model_agreement row. The model's
+figures and the transistors' are listed side by side in section 2, and doc/datasheet.md
+describes the equations and where the model departs from the transistors.
+
+## 4. Drawn core
 
 tia_core holds the core stage, the feedback line with its divider and the replica loop with its
 OTA, reference string and vctrl filter. It is drawn by one gdstk script from the kit's device
@@ -121,10 +145,10 @@ The core's figures against its budget and the element are listed in the followin
 
 The picture is made by doc/render_layout.py (`make layout-png`) from the built GDS.
 
-## 4. Commands
+## 5. Commands
 
 The project needs the machine's tools: ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Python 3
-with numpy (and pytest for the tests), Magic, Netgen and KLayout with its Python module
+with numpy (pytest for the tests, matplotlib for the datasheet's plots), Magic, Netgen and KLayout with its Python module
 ($PYTHON_EXE), gdstk from PyPI in a venv over that Python, and `signoff`, the project's sign-off
 command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that all that failed stands in signoff/pending.
@@ -132,9 +156,11 @@ means that all that failed stands in signoff/pending.
 | command | what it does |
 |---|---|
 | `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
-| `make test` | pytest of the measurement scripts, the stress check and the bench wiring |
+| `make test` | pytest of the measurement scripts, the model and its bench, the datasheet script, the stress check and the bench wiring |
 | `make layout` | builds build/gds/tia_core.gds from layout/tia_core.py |
-| `make sim BENCH=ac CORNER=tt` | one bench at one corner through `signoff sim` |
+| `make sim BENCH=ac CORNER=tt` | one bench at one corner through `signoff sim` (BENCH=model runs the model bench) |
+| `make linearity` | the long linearity sweep at the five corners, recorded in doc/linearity.md |
+| `make datasheet` | doc/datasheet.md and its plots from the last whole sign-off run |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in doc/crossings.md |
 | `make tables` | the gm/ID tables under build/tables/ that the sizes cite |
 
@@ -146,8 +172,11 @@ The configurations are listed in the following table.
 | signoff/tia_core.toml | analog | the drawn core: DRC, LVS, extraction, RF at DC, area |
 | signoff/tia_schematic.toml | models | own rows that read devices inside the core (stress, saturation, reference) on the schematic, and the vctrl-highest crossing |
 
-## 5. Documents
+## 6. Documents
 
+- doc/datasheet.md: the datasheet, with every figure and its source, generated by
+  doc/datasheet.py from one whole sign-off run.
+- doc/linearity.md: the long linearity sweep's record, generated by `make linearity`.
 - doc/failures.md: each design failure met so far, its cause and fix.
 - doc/design_review.rst: each design-review finding, its fix and the test or run that covers it.
 - doc/crossings.md: the corner crossings' record, generated by `make crossings`.

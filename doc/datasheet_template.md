@@ -105,6 +105,24 @@ figure for the model_agreement row.
 
 {{model_table}}
 
+The model is written as its equations in model/tia_model.py, and model/bench.py measures its
+parameters with short block benches on the same netlists as the rows. The feedback line is a
+uniform RC line of resistance R with capacitance C_G to its gate and C_B to the bulk. Its gate
+node holds the divider (ratio alpha, total C_div) and the feed resistor r_gate, and the line's
+two-port Y11 and Y12 follow from the exact line equations with that node solved. The core stage
+with the loop follower is A(s) = -A0 (1 + s/w_z) / ((1 + s/w_1)(1 + s/w_2)), fitted to the open
+loop, and the buffer is one pole. The transimpedance is Zt = B / (Y12 + Y_in / A), where Y_in
+holds every admittance at in with fb held. The input noise is 4kT Re(Y11) of the line plus
+|Y_in|^2 times the open loop's input voltage noise, written as 4kT Gamma / gm.
+
+Compression combines the exact bootstrapped triode law, i R = u - ((n - 2 alpha) / (2 V_ov)) u^2,
+with the open loop's describing function at 15 MHz, and the loop's balance is solved for fb's
+amplitude at each current. The model's 1 dB point reads 13 to 21 % above the transistors' at tt
+and the fast corners, because the closed loop feeds fb's harmonics back to in and the
+describing function leaves them out. At the slow corners, where the law limits, the two agree
+within 1 %. The model's THD adds the law's harmonics to the open loop's, each cut by the loop at
+its own frequency.
+
 Figure 2 shows the input-referred noise density at {{noise_corner}}, the corner with the highest
 noise average, from {{model_run}}. The transistors' curve is the channel's .noise
 ({{netlist}}), and the model's contributors add in power to its total. The dotted line is the
