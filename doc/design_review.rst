@@ -165,7 +165,7 @@ the test or run that would fail if it came back.
      - serious
      - The model takes the open loop's describing function at 15 MHz from a swing bench on the
        blocks (with in's DC servoed so fb's mean stays at in's level) and combines it with the
-       exact law; the rest of the gap, 13 to 20 % at tt and ff, is recorded (failure 45).
+       exact law; the rest of the gap, 13 to 21 % at tt and ff, is recorded (failure 45).
      - Rows ``dynamic_range`` and ``compression``; the model's 1 dB point beside the
        transistors' in the README.
    * - Case 3

@@ -119,8 +119,8 @@ Compression combines the exact bootstrapped triode law, i R = u - ((n - 2 alpha)
 with the open loop's describing function at 15 MHz, and the loop's balance is solved for fb's
 amplitude at each current. The model's 1 dB point reads 13 to 21 % above the transistors' at tt
 and the fast corners, because the closed loop feeds fb's harmonics back to in and the
-describing function leaves them out. At the slow corners, where the law limits, the two agree
-within 1 %. The model's THD adds the law's harmonics to the open loop's, each cut by the loop at
+describing function leaves them out. At the slow corners (3.0 V), whose open loop compresses
+at a smaller fb swing, the two agree within 1 %. The model's THD adds the law's harmonics to the open loop's, each cut by the loop at
 its own frequency.
 
 Figure 2 shows the input-referred noise density at {{noise_corner}}, the corner with the highest

@@ -189,11 +189,13 @@ The runs in this section are `signoff sim` runs of the schematic, one bench at o
     shifted operating point. Fix: the swing bench moves in's DC against the drift, predicted
     from the previous step as growing with the square of the amplitude; the residual drift is
     5 to 11 mV and is recorded with each step.
-45. **The model's 1 dB point is 13 to 20 % above the transistors' at tt and ff_hot.** It is a
-    describing function of the open loop at 15 MHz, read with a pure sine at in. In the closed
-    loop the harmonics of fb come back to in through the line (a 1300 nA pp transient at
-    ss_hot put 5 % second and 4 % third harmonic on v(in)), and the core mixes them back onto
-    the fundamental, so the transistors compress sooner (-1.45 dB against -0.99 dB at
-    1300 nA pp, ff_hot). At ss_cold, where the triode law limits, model and transistors agree
-    (865 and 866 nA pp). No fix in the model: the dynamic-range row is read from it, and the
-    datasheet prints the transistors' compression beside it.
+45. **The model's 1 dB point is 13 to 21 % above the transistors' at tt and the fast corners.**
+    It is a describing function of the open loop at 15 MHz, read with a pure sine at in. In the
+    closed loop the harmonics of fb come back to in through the line (a 1300 nA pp transient at
+    ss_hot, the linearity deck run by hand on the extracted core, put 5 % second and 4 % third
+    harmonic on v(in)), and the core mixes them back onto the fundamental, so the transistors
+    compress sooner (-1.45 dB against -1.01 dB at 1300 nA pp, ff_hot, sign-off run of 2026-12-23
+    06:58, extracted core). At ss_cold and ss_hot (3.0 V), whose open loop compresses at a
+    smaller fb swing, model and transistors agree within 1 % (866 and 866, 818 and 822 nA pp).
+    No fix in the model: the dynamic-range row is read from it, and the datasheet prints the
+    transistors' compression beside it.
