@@ -653,14 +653,10 @@ def noise_plot(run, noise, corner):
 def transistor_compression(folder):
     """(amplitude nA pp, gain change dB) from the linearity bench's records."""
     try:
-        steps = linearity.step_tones(folder, F0, LINEARITY_PERIODS)
+        curve = linearity.gain_changes(linearity.step_tones(folder, F0, LINEARITY_PERIODS))
     except common.MeasureError as error:
-        raise DatasheetError(str(error))
-    if len(steps) < 2:
-        raise DatasheetError(f"{folder}: {len(steps)} linearity step(s), need 2")
-    amplitude = np.array([step[0] for step in steps])
-    change = 20 * np.log10(np.array([step[1] for step in steps]) / steps[0][1])
-    return amplitude, change
+        raise DatasheetError(f"{folder}: {error}")
+    return np.array([c[0] for c in curve]), np.array([c[1] for c in curve])
 
 
 def compression_plot(run, model_folder):

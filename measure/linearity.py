@@ -69,6 +69,14 @@ def step_tones(sigdir, f0, periods):
     return steps
 
 
+def gain_changes(steps):
+    """[(amplitude nA pp, gain change in dB against the smallest step, THD dBc)]."""
+    if len(steps) < 2:
+        raise MeasureError(f"{len(steps)} step(s), need at least 2")
+    g0 = steps[0][1]
+    return [(amp, 20 * math.log10(gain / g0), thd) for amp, gain, thd in steps]
+
+
 def ip1db(steps):
     """(ip1db_na, direction) from sorted steps, or raise when no step moves by 1 dB.
 

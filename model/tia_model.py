@@ -98,8 +98,8 @@ def positive(name, value):
 
 
 # --- feedback network ---------------------------------------------------------------------
-def line_y(s, line):
-    """Two-port admittance (in, fb) of the line with its gate node solved.
+def line_nodes(s, line):
+    """Nodal admittance rows (in, fb, gate) of the line and its gate network.
 
     The channel is a uniform RC line whose distributed capacitance goes to the gate (c_gate)
     and the bulk (c_bulk); the gate node also holds Cbs to fb, Cbg to ground and r_gate to
@@ -114,35 +114,25 @@ def line_y(s, line):
         y11, y12, share = 1 / line.rf, -1 / line.rf, 0.0
     ysum = y11 + y12
     c_bs = line.alpha * line.c_divider
-    c_bg = (1 - line.alpha) * line.c_divider
-
-    # nodal rows in, fb, gate
-    y = np.array([
+    return np.array([
         [y11,              y12,                          -share * ysum],
         [y12,              y11 + s * c_bs,               -share * ysum - s * c_bs],
         [-share * ysum,    -share * ysum - s * c_bs,
          2 * share ** 2 * ysum + s * share * line.c_bulk + s * line.c_divider + 1 / line.r_gate],
     ], dtype=complex)
 
-    # gate eliminated
+
+def line_y(s, line):
+    """Two-port admittance (in, fb) of the line with its gate node eliminated."""
+    y = line_nodes(s, line)
     y2 = y[:2, :2] - np.outer(y[:2, 2], y[2, :2]) / y[2, 2]
     return y2[0, 0], y2[0, 1]
 
 
 def gate_ratio(s, line, driven="fb"):
     """v(gate) / v(fb) with in held, or v(gate) / v(in) with fb held."""
-    c_line = line.c_gate + line.c_bulk
-    if c_line > 0:
-        theta = cmath.sqrt(s * line.rf * c_line)
-        ysum = theta / (line.rf * cmath.tanh(theta)) - theta / (line.rf * cmath.sinh(theta))
-        share = line.c_gate / c_line
-    else:
-        ysum, share = 0, 0.0
-    c_bs = line.alpha * line.c_divider
-    y_gg = 2 * share ** 2 * ysum + s * share * line.c_bulk + s * line.c_divider + 1 / line.r_gate
-    if driven == "in":
-        return share * ysum / y_gg
-    return (share * ysum + s * c_bs) / y_gg
+    y = line_nodes(s, line)
+    return -y[2, 0 if driven == "in" else 1] / y[2, 2]
 
 
 # --- transimpedance -----------------------------------------------------------------------
@@ -305,6 +295,9 @@ def compression_curve(line, amp, amplitudes_pp, f=F_SIGNAL):
     n_eff = effective_n(line, f)
     a_small = open_loop(f, amp)
     z_small = abs(zt_fb(f, line, amp))
+    u_top = max(p[0] for p in amp.swing)
+    if amp.swing_out:
+        u_top = min(u_top, max(p[0] for p in amp.swing_out))
     rows = []
     for amplitude in amplitudes_pp:
         law_gain, h = triode_tone(amplitude, line.rf, line.v_ov, n_eff)
@@ -312,9 +305,6 @@ def compression_curve(line, amp, amplitudes_pp, f=F_SIGNAL):
             rows.append((amplitude, math.nan, math.nan, "ceiling"))
             continue
         thd = 10 * math.log10(max(float(np.sum(h[1:] ** 2)), 1e-300) / h[0] ** 2)
-        u_top = max(p[0] for p in amp.swing)
-        if amp.swing_out:
-            u_top = min(u_top, max(p[0] for p in amp.swing_out))
 
         def balance(u):
             """fb amplitude that the loop makes at u, less u, and the gain change there."""

@@ -148,13 +148,10 @@ def analyse(rundir):
     """Steps and figures of one corner's run folder, by measure/linearity.py's functions."""
     try:
         steps = linearity.step_tones(rundir, F0, PERIODS)
+        curve = linearity.gain_changes(steps)
     except linearity.MeasureError as e:
-        raise SweepError(str(e))
-    if len(steps) < 2:
-        raise SweepError(f"{rundir}: {len(steps)} step(s), need at least 2")
-    gain0 = steps[0][1]
-    result = {"zt0_kohm": gain0 / 1e3,
-              "curve": [(amp, 20 * math.log10(gain / gain0), thd) for amp, gain, thd in steps]}
+        raise SweepError(f"{rundir}: {e}")
+    result = {"zt0_kohm": steps[0][1] / 1e3, "curve": curve}
     try:
         result["ip1db_na"], result["ip1db_dir"] = linearity.ip1db(steps)
     except linearity.MeasureError as e:

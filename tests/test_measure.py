@@ -515,3 +515,17 @@ def test_reader_time_backwards(tmp_path):
     p.write_text(" 0 1\n 2 2\n 1 3\n")
     with pytest.raises(common.MeasureError, match="goes backwards"):
         common.read_wrdata(str(p), 1)
+
+
+def test_gain_changes_against_the_smallest_step():
+    steps = [(20.0, 1.0e6, -60.0), (200.0, 1.0e6 * 10 ** (-0.5 / 20), -40.0),
+             (800.0, 2.0e6, -20.0)]
+    curve = linearity.gain_changes(steps)
+    assert [c[0] for c in curve] == [20.0, 200.0, 800.0]
+    assert [c[1] for c in curve] == pytest.approx([0.0, -0.5, 6.0206], abs=1e-4)
+    assert [c[2] for c in curve] == [-60.0, -40.0, -20.0]
+
+
+def test_gain_changes_needs_two_steps():
+    with pytest.raises(linearity.MeasureError, match="need at least 2"):
+        linearity.gain_changes([(20.0, 1.0e6, -60.0)])
