@@ -175,20 +175,26 @@ The runs in this section are `signoff sim` runs of the schematic, one bench at o
 
 42. **Two real poles misfit the open loop by 8 % at 15 MHz.** The core's gain falls more slowly
     than one pole from 1 to 10 MHz (308 at 100 kHz, 216 at 5 MHz), so a two-pole fit put
-    |A(15 MHz)| at 158 against 147 and Zt at 15 MHz 4 % high (tt, model bench, extracted core).
-    Fix: the open loop is fitted with two poles and a zero (a doublet near 2.3 and 3.3 MHz and
-    a pole near 14 MHz); the misfit is 4 % rms from 100 kHz to 200 MHz and Zt at 15 MHz lands
-    within 1 % of the transistors.
+    |A(15 MHz)| at 158 against 147 and Zt at 15 MHz 4 % high (the first runs of the model bench
+    at tt, extracted core). Fix: the open loop is fitted with two poles and a zero (a doublet
+    near 2.3 and 3.3 MHz and a pole near 14 MHz). In the sign-off run of 2026-12-23 06:58 the
+    misfit is 4 % rms from 100 kHz to 200 MHz and Zt at 15 MHz lands within 1 % of the
+    transistors at tt.
 43. **The gate network's scale was lost in the line fit.** With only v(gate)/v(fb) and Y12, the
-    fit traded the divider's capacitance against r_gate (13 nF and 23 ohm, the same corner),
-    because both are ratios. Fix: the in-driven run also records v(gate)/v(in), which the
-    line's own capacitance sets against the divider's, and the joint fit gives 811 fF and
-    360 kohm at tt.
+    fit traded the divider's capacitance against r_gate (13 nF and 23 ohm, the same corner, in
+    the first runs of the model bench at tt), because both are ratios. Fix: the in-driven run
+    also records v(gate)/v(in), which the line's own capacitance sets against the divider's, and
+    the joint fit gives 811 fF and 360 kohm at tt (sign-off run of 2026-12-23 06:58, extracted
+    core).
 44. **The open loop's fb mean drifted 47 to 103 mV at large swing.** With in forced, nothing
     holds fb's mean at in's level as the closed loop does, so the open-loop gain was read at a
-    shifted operating point. Fix: the swing bench moves in's DC against the drift, predicted
-    from the previous step as growing with the square of the amplitude; the residual drift is
-    5 to 11 mV and is recorded with each step.
+    shifted operating point (the first runs of the model bench at tt, extracted core). Fix: the
+    swing bench moves in's DC against the drift, predicted from the previous step as growing
+    with the square of the amplitude, and records the residual with each step. In the sign-off
+    run of 2026-12-23 06:58 the residual stays within 14 mV up to the 1.0 V fb target at every
+    corner. On the two largest steps (fb targets 1.25 and 1.6 V), deep in clipping where the
+    square law no longer holds, it reaches 55 mV at ss_cold. The model's 1 dB balance falls at
+    fb amplitudes of 0.39 to 0.70 V, below those steps.
 45. **The model's 1 dB point is 13 to 21 % above the transistors' at tt and the fast corners.**
     It is a describing function of the open loop at 15 MHz, read with a pure sine at in. In the
     closed loop the harmonics of fb come back to in through the line (a 1300 nA pp transient at
