@@ -1,36 +1,53 @@
 # ------------------------------------------------------------------------------------------
-# Makefile: tables, layout, simulation, tests and sign-off
+# Makefile: venv, tables, layout, simulation, tests and sign-off
 # ------------------------------------------------------------------------------------------
-PYTHON        ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-LAYOUT_VENV   ?= build/venv
+VENV          ?= build/venv
+PYTHON        := $(VENV)/bin/python
+PACKAGES      := numpy scipy pytest matplotlib gdstk
 BENCH         ?= ac
 CORNER        ?= tt
+JOBS          ?= 2
 CONFIGS       := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 export OMP_NUM_THREADS := 1
 
-.PHONY: tables layout layout-png sim test signoff check crossings linearity datasheet clean
+.PHONY: run venv tables layout layout-png sim test signoff check crossings linearity datasheet clean
 
-tables:
+# --- main job -----------------------------------------------------------------------------
+# every bench of signoff/tia.toml at tt
+TIA_BENCHES    = $(PYTHON) -c 'import tomllib; \
+                 print(*[b["name"] for b in tomllib.load(open("signoff/tia.toml", "rb"))["bench"]])'
+
+run: layout
+	signoff sim signoff/tia.toml $$($(TIA_BENCHES)) --corner tt -j $(JOBS) --out build/signoff/tia.tt
+
+# --- venv ---------------------------------------------------------------------------------
+# One venv over the Python that carries klayout.db, which makes the kit's PCells. signoff
+# starts the benches' `python3` scripts through PATH, so its targets put the venv first.
+$(VENV)/.packages:
+	$(KLAYOUT_PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PACKAGES)
+	echo $(PACKAGES) > $@
+
+venv: $(VENV)/.packages
+
+run sim signoff crossings linearity: export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+tables: venv
 	$(PYTHON) sizing/gmid.py --out build/tables
 
 # --- layout -------------------------------------------------------------------------------
-# gdstk in a venv over the Python that carries klayout.db, which makes the kit's PCells
-$(LAYOUT_VENV)/bin/python:
-	$(KLAYOUT_PYTHON) -m venv --system-site-packages $(LAYOUT_VENV)
-	$(LAYOUT_VENV)/bin/pip install -q gdstk
-
-layout: $(LAYOUT_VENV)/bin/python
-	$(LAYOUT_VENV)/bin/python layout/tia_core.py
+layout: venv
+	$(PYTHON) layout/tia_core.py
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) doc/render_layout.py
+	$(PYTHON) doc/render_layout.py
 
 # --- simulation and sign-off --------------------------------------------------------------
 sim: layout
-	signoff sim signoff/tia.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/tia.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -46,7 +63,7 @@ linearity: layout
 
 # --- documents ----------------------------------------------------------------------------
 # from the last whole sign-off run in build/signoff
-datasheet:
+datasheet: venv
 	$(PYTHON) doc/datasheet.py
 
 clean:

@@ -52,10 +52,26 @@ let pk = 20*log10(zmax/z0)
 let bw = f3/1e6
 let zt0 = z0/1e6
 
+* flatness over the band
+meas ac zbmax max z from=10meg to=20meg
+meas ac zbmin min z from=10meg to=20meg
+let flat = 20*log10(zbmax/zbmin)
+
 * figures
 echo "zt15_mohm = $&zt15"
 echo "zt0_mohm = $&zt0"
 echo "bw_mhz = $&bw"
 echo "peaking_db = $&pk"
+echo "flatness_db = $&flat"
+
+* electrode over the channel, 200 fF more at in
+alter cpad 550f
+ac dec 40 100k 500meg
+let ze = mag(v(out))
+meas ac ze0 find ze at=100k
+let zen = ze/ze0
+meas ac fe3 when zen=0.70711 fall=1
+let bwe = fe3/1e6
+echo "bw_electrode_mhz = $&bwe"
 .endc
 .end

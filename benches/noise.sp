@@ -45,5 +45,14 @@ echo "in_int_na = $&in_int"
 * contributors at 15 MHz
 noise v(out) Iel lin 1 15meg 15meg 1
 print all > contrib.txt
+
+* electrode over the channel, 200 fF more at in
+alter cpad 550f
+* its spectrum is noise4: the one-point run above made noise3 and no summary
+noise v(out) Iel lin 101 10meg 20meg
+setplot noise4
+let in2e = inoise_spectrum^2
+let ine_fa = sqrt(mean(in2e))*1e15
+echo "in_electrode_fa = $&ine_fa"
 .endc
 .end

@@ -4,7 +4,7 @@ stress: terminal-pair voltages over the supply ramp, power-down and an active sp
 * ------------------------------------------------------------------------------------------
 * pd is high through the supply ramp, so the first operating point (vdd at 0) solves
 * directly. The windows of measure/stress.py follow this timing: ramp 0 to 10 us, pd
-* 10 to 20 and 35 to 50 us, active 20 to 35 us.
+* 10 to 20 and 35 to 50 us, active 20 to 35 us with a transmit burst at 30 us.
 .include circuits/tia_channel.spice
 
 * --- supply ramp --------------------------------------------------------------------------
@@ -15,6 +15,12 @@ Vel   el    0     0
 Iel   el    in    dc 0
 Cel   in    el    150f
 Cpad  in    0     350f
+
+* --- transmit burst -----------------------------------------------------------------------
+* three periods of 20 uA pp at 15 MHz, 10 us into the active spell; the second source
+* cancels the first from the burst's end
+Ibst1 el    in    dc 0 sin(0 10u 15meg 30u)
+Ibst2 el    in    dc 0 sin(0 -10u 15meg 30.2u)
 
 * --- reference and power-down -------------------------------------------------------------
 * reference ramped with the supply
@@ -65,8 +71,8 @@ Cload out   0     2p
 + v(x1.xcore.xrep.sa) v(x1.xcore.xrep.sar) v(x1.xcore.xrep.tail) v(x1.xcore.xrf.g1)
 + v(x1.xcore.xrf.g2) v(x1.xcore.xrf.g3) v(x1.xcore.xrf.g4) v(x1.xcore.xrf.gi)
 + v(x1.xcore.xrf.n1) v(x1.xcore.xrf.n2) v(x1.xcore.xrf.n3) v(x1.xcore.xrf.n4)
-+ v(x1.xcore.xrf.n5) v(x1.xcore.xrf.n6) v(x1.xcore.xrf.n7) v(x1.xo) v(x1.xsf.pdr) v(x1.xsf.sd)
-+ v(x1.xsf.xcl)
++ v(x1.xcore.xrf.n5) v(x1.xcore.xrf.n6) v(x1.xcore.xrf.n7) v(x1.xo) v(x1.xsf.ovg) v(x1.xsf.ovq)
++ v(x1.xsf.pdr) v(x1.xsf.sd) v(x1.xsf.xcl)
 * end save list
 .control
 * A 20 ns largest step resolves the supply ramp and the 0.4 MHz replica loop, and the

@@ -43,8 +43,12 @@ XRF1   vbp_r  vbp    vss    rhigh w=0.5u l=170u
 XCF1   vbp    vdd    cap_cmim w=36u  l=36u
 * wake bypass, on while bpn is low
 XPS1   vbp_r  bpn    vbp    vdd    sg13_hv_pmos w=10u  l=0.5u
+* decoupling, about 2 pF of gate
+* Each 0.1 % that vbp lags a vdd ripple puts 6 uA/V into xo through the core's load, so vbp
+* is decoupled to vdd and routed inside a vdd shield.
+XDPB   vdd    vbp    vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
 Cw_vbp_r vbp_r vss 5f $ wire load (est.)
-Cw_vbp vbp vss 30f $ wire load (est.)
+Cw_vbp vbp vdd 30f $ wire load (est.), shielded by vdd
 
 * --- vbpc ---------------------------------------------------------------------------------
 * 60 uA leg
@@ -57,9 +61,9 @@ XP3    vbpc_r vbpc_r vdd    vdd    sg13_hv_pmos w=3u   l=1u
 * It settles within 0.2 us and needs no wake bypass.
 XRF3   vbpc_r vbpc   vss    rhigh w=0.5u l=3u
 XCF3   vbpc   vdd    cap_cmim w=10u  l=10u
-* decoupling, about 2 pF of gate
-XDP    vdd    vbpc   vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
-Cw_vbpc vbpc vss 30f $ wire load (est.)
+* decoupling, about 4 pF of gate, to track vdd as vbp does
+XDP    vdd    vbpc   vdd    vdd    sg13_hv_pmos w=80u  l=10u  ng=8
+Cw_vbpc vbpc vdd 30f $ wire load (est.), shielded by vdd
 
 * --- vbn ----------------------------------------------------------------------------------
 * 3 P_u source, 60 uA

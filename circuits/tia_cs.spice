@@ -26,9 +26,11 @@ XRL4 rl3  rl4  vss  rppd  w=1u l=21.43u
 XRL5 rl4  rl5  vss  rppd  w=1u l=21.43u
 XRL6 rl5  rl6  vss  rppd  w=1u l=21.43u
 XRL7 rl6  xo   vss  rppd  w=1u l=21.43u
-* RL switch, off in pd
-* The switch opens in power-down to keep xo from being pulled to vdd.
-XMRL rlt  vbpc vdd  vdd  sg13_hv_pmos w=4u   l=0.5u
+* RL returns to vss through its switch, off in pd
+* The return is vss, not vdd, because from vdd the string put 26 uA/V of supply ripple into
+* xo. The switch opens in power-down so that the xo clamp holds xo a V_T above vss.
+* about 1.5 kohm on vbnc
+XMRL rlt  vbnc vss  vss  sg13_hv_nmos w=3.5u l=0.6u
 * Cx, open-loop pole
 XCX  xo   vss  cap_cmim w=20u l=20u
 

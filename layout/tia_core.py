@@ -359,16 +359,30 @@ def draw_tia_cs(kit):
              top + 0.43)
     via1(cell, 0.7, (head_low + head_high) / 2)
 
-    # XMRL turned so its gate runs along x, top strip vdd, bottom strip rlt
-    xmrl = kit.device("pmosHV", w="4u", l="0.5u", ng="1")
-    place(cell, xmrl, 8.6, 31.3, rotation=math.pi / 2)
-    rect(cell, GATPOLY, 8.6, 31.64, 9.1, 32.14)
-    contact(cell, 8.95, 31.89)
-    rect(cell, METAL1, 7.6, RES_Y + lengths[6] + 0.13, 8.0, 31.45)
-    for x in (5.0, 6.0, 7.0, 8.0):
-        box(cell, VIA1, x, 32.33, 0.095, 0.095)
-        box(cell, METAL1, x, 32.33, 0.145, 0.145)
-    rect(cell, METAL2, 4.6, 32.0, LOAD_X + 0.2, 32.65)
+    # XMRL above the string's far end: source vss, drain rlt, gate vbnc
+    xmrl = kit.device("nmosHV", w="3.5u", l="0.6u", ng="1")
+    place(cell, xmrl, 5.0, 29.2)
+    rect(cell, METAL1, 7.6, RES_Y + lengths[6] + 0.13, 8.0, 29.9)
+    rect(cell, METAL1, 6.05, 29.6, 8.0, 29.9)
+
+    # gate contact above the finger, vbnc down from its Metal3 track
+    rect(cell, GATPOLY, 5.34, 32.7, 5.94, 33.15)
+    contact(cell, 5.64, 33.0)
+    via1(cell, 5.64, 33.0)
+    box(cell, METAL1, 5.64, 33.0, 0.17, 0.145)
+    rect(cell, METAL2, 5.45, 30.2, 5.83, 33.145)
+    box(cell, VIA2, 5.64, 30.4, 0.095, 0.095)
+    rect(cell, METAL3, 5.44, 30.2, 39.5, 30.6)
+    box(cell, VIA2, 39.3, 30.4, 0.095, 0.095)
+
+    # source to the vss track on Metal3 and to a substrate tie
+    rect(cell, METAL3, 4.5, 31.2, 8.99, 31.6)
+    box(cell, VIA2, 4.7, 31.4, 0.095, 0.095)
+    via1(cell, 4.7, 31.4)
+    box(cell, METAL2, 4.7, 31.4, 0.2, 0.2)
+    rect(cell, METAL1, 4.555, 31.255, 5.23, 31.545)
+    place(cell, kit.device("ptap1", w="0.78u", l="0.78u"), 3.4, 29.4)
+    rect(cell, METAL1, 3.54, 29.55, 5.23, 29.85)
 
     # vbpc line up the well edge
     rect(cell, METAL1, 8.8, ROW1 - 0.48, 9.1, 33.4)

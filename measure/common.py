@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# common.py: wrdata reading and tone analysis for the measure scripts
+# common.py: wrdata and raw-file reading, tone analysis
 # ------------------------------------------------------------------------------------------
 
 import os
@@ -103,6 +103,95 @@ def read_wrdata(path, nvec):
     if len(a) < 2:
         raise MeasureError(f"{path}: only {len(a)} distinct points")
     return a[:, 0], [a[:, 1 + k] for k in range(nvec)]
+
+
+# --- ngspice raw files --------------------------------------------------------------------
+def read_raw(path):
+    """(names, data) of an ngspice ASCII raw file (`set filetype=ascii`) holding one plot.
+
+    Names are lower case as written (time, v(out), i(vin)). data has one column a vector,
+    the scale first, and is complex when the plot's flags say complex.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing input file")
+    with open(path, "rb") as f:
+        blob = f.read()
+    if not blob.strip():
+        raise MeasureError(f"{path}: empty input file")
+    binary, values_at = blob.find(b"\nBinary:"), blob.find(b"\nValues:")
+    if binary >= 0 and (values_at < 0 or binary < values_at):
+        raise MeasureError(f"{path}: a binary raw file; the bench must `set filetype=ascii`")
+    if values_at < 0:
+        raise MeasureError(f"{path}: garbled, no 'Values:' section (not an ASCII raw file)")
+    text = blob.decode("latin-1")
+    head, values = text[:values_at].splitlines(), text[values_at + len("\nValues:"):]
+
+    # header
+    info, k = {}, 0
+    while k < len(head) and not head[k].startswith("Variables:"):
+        key, sep, value = head[k].partition(":")
+        if sep:
+            info[key.strip().lower()] = value.strip()
+        k += 1
+    if k == len(head):
+        raise MeasureError(f"{path}: garbled, no 'Variables:' section")
+    flags = info.get("flags", "").lower().split()
+    if not {"real", "complex"} & set(flags):
+        raise MeasureError(f"{path}: garbled header, flags {info.get('flags')!r} are neither "
+                           f"real nor complex")
+    complex_data = "complex" in flags
+    try:
+        count = int(info["no. variables"])
+        points = int(info["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: garbled header, no valid 'No. Variables'/'No. Points'")
+    if count < 1 or points < 1:
+        raise MeasureError(f"{path}: {count} variables and {points} points, nothing to read")
+
+    # variables
+    names = []
+    for line in head[k + 1:]:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 3 or not words[0].isdigit() or int(words[0]) != len(names):
+            raise MeasureError(f"{path}: garbled variable line: {line.strip()[:60]!r}")
+        names.append(words[1].lower())
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {count}")
+
+    # values, each point its index and then one value a variable
+    if "\nPlotname:" in values:
+        raise MeasureError(f"{path}: more than one plot; write one plot a file")
+    words = values.split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: garbled or truncated, {len(words)} values where "
+                           f"{points} points of {count} variables need {points * (count + 1)}")
+    cells = np.array(words, dtype=object).reshape(points, count + 1)
+    if [str(n) for n in range(points)] != list(cells[:, 0]):
+        raise MeasureError(f"{path}: garbled, point indices out of sequence")
+    try:
+        if complex_data:
+            pairs = [cell.split(",") for cell in cells[:, 1:].ravel()]
+            if any(len(pair) != 2 for pair in pairs):
+                raise ValueError
+            parts = np.array(pairs, dtype=float)
+            data = (parts[:, 0] + 1j * parts[:, 1]).reshape(points, count)
+        else:
+            data = np.array(cells[:, 1:], dtype=float)
+    except ValueError:
+        bad = next(cell for cell in cells[:, 1:].ravel() if not _is_value(cell, complex_data))
+        raise MeasureError(f"{path}: garbled, not numeric: {bad[:40]!r}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: garbled, non-finite value in the record")
+    return names, data
+
+
+def _is_value(cell, complex_data):
+    parts = cell.split(",")
+    if len(parts) != (2 if complex_data else 1):
+        return False
+    return all(_is_number(part) for part in parts)
 
 
 def tone_amplitudes(t, y, f0, periods, nharm=5, per_period=256, label=""):

@@ -226,76 +226,18 @@ def flatten(subckts, top, glob_nodes):
 
 
 # --- waveform -----------------------------------------------------------------------------
-def read_raw_ascii(path):
-    """(names, data) of an ngspice ASCII raw file: names lower case without v(), data with
-    one column per variable, time first."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing input file")
-    with open(path, "rb") as f:
-        blob = f.read()
-    if not blob.strip():
-        raise MeasureError(f"{path}: empty input file")
-    if b"Binary:" in blob[:200000] and b"Values:" not in blob[:200000]:
-        raise MeasureError(f"{path}: a binary raw file; the bench must `set filetype=ascii`")
-    text = blob.decode("latin-1")
-    head, sep, values = text.partition("\nValues:")
-    if not sep:
-        raise MeasureError(f"{path}: garbled, no 'Values:' section (not an ASCII raw file)")
-    hl = head.splitlines()
-    info, k = {}, 0
-    while k < len(hl) and not hl[k].startswith("Variables:"):
-        if ":" in hl[k]:
-            a, b = hl[k].split(":", 1)
-            info[a.strip().lower()] = b.strip()
-        k += 1
-    if k == len(hl):
-        raise MeasureError(f"{path}: garbled, no 'Variables:' section")
-    if "complex" in info.get("flags", "real").lower():
+def read_transient(path):
+    """(names, data) of the stress bench's raw file: names without v(), time first."""
+    names, data = common.read_raw(path)
+    if np.iscomplexobj(data):
         raise MeasureError(f"{path}: complex data; need a transient (real) record")
-    try:
-        nvar = int(info["no. variables"])
-        npts = int(info["no. points"])
-    except (KeyError, ValueError):
-        raise MeasureError(f"{path}: garbled header, no valid 'No. Variables'/'No. Points'")
-    names = []
-    for line in hl[k + 1:]:
-        t = line.split()
-        if not t:
-            continue
-        if len(t) < 3 or not t[0].isdigit() or int(t[0]) != len(names):
-            raise MeasureError(f"{path}: garbled variable line: {line.strip()[:60]!r}")
-        nm = t[1].lower()
-        m = re.fullmatch(r"v\((.*)\)", nm)
-        names.append(m.group(1) if m else nm)
-    if len(names) != nvar or nvar < 2:
-        raise MeasureError(f"{path}: {len(names)} variables listed, header says {nvar}")
-    if names[0] != "time":
-        raise MeasureError(f"{path}: first variable is {names[0]!r}, need time (transient)")
-    toks = values.split()
-    if len(toks) != npts * (nvar + 1):
-        raise MeasureError(f"{path}: garbled or truncated, {len(toks)} values where "
-                           f"{npts} points of {nvar} variables need {npts * (nvar + 1)}")
-    try:
-        a = np.array(toks, dtype=float).reshape(npts, nvar + 1)
-    except ValueError:
-        bad = next(t for t in toks if not _is_float(t))
-        raise MeasureError(f"{path}: garbled, not numeric: {bad[:40]!r}")
-    if not np.array_equal(a[:, 0], np.arange(npts)):
-        raise MeasureError(f"{path}: garbled, point indices out of sequence")
-    data = a[:, 1:]
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: garbled, non-finite value in the record")
-    if npts < 2 or np.any(np.diff(data[:, 0]) < 0):
+    if names[0] != "time" or len(names) < 2:
+        raise MeasureError(f"{path}: first variable is {names[0]!r}, need time and nodes "
+                           f"(transient)")
+    if len(data) < 2 or np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: garbled, time column not rising")
-    return names, data
-
-
-def _is_float(t):
-    try:
-        float(t)
-        return True
-    except ValueError:
-        return False
+    stripped = [re.fullmatch(r"v\((.*)\)", name) for name in names]
+    return [m.group(1) if m else name for m, name in zip(stripped, names)], data
 
 
 # --- windows ------------------------------------------------------------------------------
@@ -365,7 +307,7 @@ def check(sigdir=None, fname="stress.raw", netlists=None, deck=None, windows=Non
 
     devices, _ = flatten(*read_netlists(netlists, deck))
     path = os.path.join(common.signoff_dir(sigdir), fname)
-    names, data = read_raw_ascii(path)
+    names, data = read_transient(path)
     col = {n: i for i, n in enumerate(names)}
     missing = sorted({dev[p] for dev in devices for p in "dgsb"
                       if dev[p] not in col and dev[p] not in GROUND})

@@ -13,11 +13,12 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy.optimize import least_squares
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import noise_top                                   # noqa: E402
+from measure import common, noise_top                           # noqa: E402
 from model import tia_model as tm                               # noqa: E402
 
 DECKS = ["op", "line", "open", "gm", "swing"]
@@ -119,34 +120,6 @@ def complex_columns(path, count):
     return a[:, 0], [a[:, 3 * k + 1] + 1j * a[:, 3 * k + 2] for k in range(count)]
 
 
-def read_raw_ascii(path):
-    """Vectors of an ngspice ascii raw file (complex or real) by name."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: missing")
-    lines = open(path).read().splitlines()
-    try:
-        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1] for k in range(nvar)]
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"{path}: garbled header")
-    tokens = " ".join(lines[values:]).split()
-    if len(tokens) != npts * (nvar + 1):
-        raise BenchError(f"{path}: {len(tokens)} values for {npts} points of {nvar} vectors")
-    data = np.zeros((npts, nvar), dtype=complex)
-    for p in range(npts):
-        row = tokens[p * (nvar + 1) + 1:(p + 1) * (nvar + 1)]
-        for k, tok in enumerate(row):
-            re_im = tok.split(",")
-            try:
-                data[p, k] = float(re_im[0]) + (1j * float(re_im[1]) if len(re_im) > 1 else 0)
-            except ValueError:
-                raise BenchError(f"{path}: point {p}: garbled value {tok!r}")
-    return {name: data[:, k] for k, name in enumerate(names)}
-
-
 # --- simulation ---------------------------------------------------------------------------
 def run(folder, deck, simulator="ngspice"):
     source = os.path.join(ROOT, "model", f"{deck}.sp")
@@ -177,37 +150,28 @@ def read_log(folder, deck):
 
 
 # --- fits ---------------------------------------------------------------------------------
-def levenberg(residual, p0, steps=200):
-    """Least squares by Levenberg-Marquardt with a numerical Jacobian."""
-    p = np.array(p0, dtype=float)
-    r = residual(p)
-    cost, damping = float(r @ r), 1e-3
-    for _ in range(steps):
-        jac = np.empty((len(r), len(p)))
-        for k in range(len(p)):
-            dp = np.zeros_like(p)
-            dp[k] = 1e-6 * max(1.0, abs(p[k]))
-            jac[:, k] = (residual(p + dp) - r) / dp[k]
-        jtj, jtr = jac.T @ jac, jac.T @ r
-        while True:
-            step = np.linalg.solve(jtj + damping * np.diag(np.diag(jtj) + 1e-30), -jtr)
-            trial = p + step
-            try:
-                rt = residual(trial)
-                ct = float(rt @ rt)
-            except (OverflowError, ZeroDivisionError, FloatingPointError):
-                ct = math.inf
-            if np.isfinite(ct) and ct < cost:
-                p, r, damping = trial, rt, damping / 3
-                improved = cost - ct
-                cost = ct
-                break
-            damping *= 4
-            if damping > 1e12:
-                return p, cost
-        if improved < 1e-12 * max(cost, 1e-30):
-            break
-    return p, cost
+def fit(residual, p0):
+    """Least squares from p0: (parameters, sum of squared residuals)."""
+    start = np.array(p0, dtype=float)
+    try:
+        failed = np.full(len(residual(start)), np.inf)
+    except (OverflowError, ZeroDivisionError, FloatingPointError) as e:
+        raise BenchError(f"least-squares fit: no residual at the start ({e})")
+
+    # A step that overflows counts as no improvement, and the solver shortens it.
+    def guarded(p):
+        try:
+            return residual(p)
+        except (OverflowError, ZeroDivisionError, FloatingPointError):
+            return failed
+
+    try:
+        result = least_squares(guarded, start, method="trf")
+    except ValueError as e:
+        raise BenchError(f"least-squares fit: {e}")
+    if not result.success:
+        raise BenchError(f"least-squares fit did not converge: {result.message}")
+    return result.x, float(result.fun @ result.fun)
 
 
 def split(z):
@@ -260,7 +224,7 @@ def fit_line(freq, y12, beta, gamma, rf, c_start):
     p0 = [math.log(c_start["c_gate"]), math.log(c_start["c_bulk"]),
           math.log(c_start["alpha"] / (1 - c_start["alpha"])),
           math.log(c_start["c_divider"]), math.log(c_start["r_gate"])]
-    p, cost = levenberg(residual, p0)
+    p, cost = fit(residual, p0)
     return build(p), math.sqrt(cost / (6 * len(freq)))
 
 
@@ -285,7 +249,7 @@ def fit_poles(freq, gain, poles, zeros=0):
     corner = freq[np.argmin(np.abs(np.abs(gain) - g0 / math.sqrt(2)))]
     p0 = ([math.log(g0)] + [math.log(corner * 10 ** (1.5 * k)) for k in range(poles)]
           + [math.log(corner * 3 * 10 ** k) for k in range(zeros)])
-    p, cost = levenberg(residual, p0)
+    p, cost = fit(residual, p0)
     return [math.exp(x) for x in p], math.sqrt(cost / (2 * len(freq)))
 
 
@@ -326,8 +290,11 @@ def read_swing(folder, periods=6):
 
 def gate_run(path):
     """Frequency, i(vin) and the gate node's voltage of one line run."""
-    raw = read_raw_ascii(path)
-    gate = [k for k in raw if k.lower().endswith(("xrf_gi)", "xrf.gi)"))]
+    names, data = common.read_raw(path)
+    if not np.iscomplexobj(data):
+        raise BenchError(f"{path}: real data, an AC record is needed")
+    raw = dict(zip(names, data.T))
+    gate = [k for k in raw if k.endswith(("xrf_gi)", "xrf.gi)"))]
     if len(gate) != 1 or "i(vin)" not in raw or "frequency" not in raw:
         raise BenchError(f"{path}: gate node {gate}, i(vin) or frequency not found")
     return raw["frequency"].real, raw["i(vin)"], raw[gate[0]]
@@ -562,7 +529,7 @@ def main(argv=None):
         out, noise_fig, rows, limit = tm.predict(line, amp, noise)
         error = abs(20 * math.log10(out["in_int_na"] / trans["trans_in_int_na"]))
         write_outputs(args.folder, line, amp, out, noise_fig, rows, spectrum, noise)
-    except (BenchError, tm.ModelError, noise_top.MeasureError, OSError, ValueError) as e:
+    except (BenchError, tm.ModelError, common.MeasureError, OSError, ValueError) as e:
         print(f"model: {e}", file=sys.stderr)
         return 1
     with open(os.path.join(args.folder, "model_params.txt"), "w") as f:

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# test_common.py: wrdata reader and tone analysis
+# test_common.py: wrdata and raw-file readers, tone analysis
 # ------------------------------------------------------------------------------------------
 import math
 import os
@@ -13,6 +13,9 @@ sys.path.insert(0, ROOT)
 
 from measure import common  # noqa: E402
 
+CASES = os.path.join(ROOT, "tests", "cases")
+COMPLEX_RAW = os.path.join(CASES, "model", "line_small.raw")
+REAL_RAW = os.path.join(CASES, "stress_small.raw")
 F0 = 15e6
 T0 = 1 / F0
 
@@ -131,3 +134,79 @@ def test_single_point(tmp_path):
 def test_emit_format(capsys):
     common.emit({"a": 1.0 / 3, "b": 2e-9}, "p_")
     assert capsys.readouterr().out == "p_a = 0.333333\np_b = 2e-09\n"
+
+
+# --- raw files ----------------------------------------------------------------------------
+def test_read_raw_complex_known_answer():
+    names, data = common.read_raw(COMPLEX_RAW)
+    assert names == ["frequency", "v(fb)", "i(vin)"]
+    assert data.shape == (3, 3) and np.iscomplexobj(data)
+    assert np.allclose(data[:, 0], [1e5, 1e6, 1e7], rtol=1e-15, atol=0)
+    assert np.allclose(data[:, 1], [1, 1, 0.5 - 0.25j], rtol=1e-15, atol=0)
+    assert np.allclose(data[:, 2], [-1e-6 + 3e-9j, -0.999e-6 + 3e-8j, -9e-7 - 2e-7j],
+                       rtol=1e-15, atol=0)
+
+
+def test_read_raw_real_known_answer():
+    # a transient written by ngspice 45
+    names, data = common.read_raw(REAL_RAW)
+    assert names == ["time", "v(a)", "v(vdd)", "v(x1.mid)", "v(y)"]
+    assert data.shape == (167, 5) and data.dtype == np.float64
+    assert data[1, 0] == 1e-10 and data[1, 2] == 3.6e-4
+    assert data[1, 3] == 4.122554374613150e-07
+
+
+def edited(tmp_path, old, new, source=COMPLEX_RAW):
+    text = open(source).read()
+    assert old in text
+    path = tmp_path / "bad.raw"
+    path.write_text(text.replace(old, new, 1))
+    return str(path)
+
+
+@pytest.mark.parametrize("old,new,msg", [
+    ("No. Variables: 3", "No. Variables: three", "garbled header"),
+    ("No. Points: 3\n", "", "garbled header"),
+    ("Flags: complex", "Flags: odd", "neither real nor complex"),
+    ("Values:\n", "Data:\n", "no 'Values:' section"),
+    ("Variables:\n", "Vectors:\n", "no 'Variables:' section"),
+    ("\t2\ti(vin)\tcurrent\n", "", "2 variables listed, header says 3"),
+    ("\t1\tv(fb)\tvoltage\n", "\tv(fb)\tvoltage\n", "garbled variable line"),
+    ("-9.000000000000000e-07,", "-9.0O0e-07,", "not numeric"),
+    ("5.000000000000000e-01,-2.500000000000000e-01", "5.0e-01", "not numeric"),
+    ("-9.000000000000000e-07,", "nan,", "non-finite"),
+    (" 1\t1.000000000000000e+06", " 7\t1.000000000000000e+06", "out of sequence"),
+    ("-2.000000000000000e-07\n", "-2.000000000000000e-07\n\nPlotname: AC Analysis\n",
+     "more than one plot"),
+])
+def test_read_raw_garbled(tmp_path, old, new, msg):
+    with pytest.raises(common.MeasureError, match=msg):
+        common.read_raw(edited(tmp_path, old, new))
+
+
+def test_read_raw_comma_in_real_record(tmp_path):
+    path = edited(tmp_path, "\t3.600000000000000e-04\n", "\t3.6e-04,0\n", REAL_RAW)
+    with pytest.raises(common.MeasureError, match="not numeric: '3.6e-04,0'"):
+        common.read_raw(path)
+
+
+def test_read_raw_truncated(tmp_path):
+    lines = open(COMPLEX_RAW).read().splitlines()
+    path = tmp_path / "cut.raw"
+    path.write_text("\n".join(lines[:-3]) + "\n")
+    with pytest.raises(common.MeasureError, match="garbled or truncated, 10 values where"):
+        common.read_raw(str(path))
+
+
+def test_read_raw_missing_empty_and_binary(tmp_path):
+    with pytest.raises(common.MeasureError, match="missing input file"):
+        common.read_raw(str(tmp_path / "none.raw"))
+    empty = tmp_path / "empty.raw"
+    empty.write_text("\n")
+    with pytest.raises(common.MeasureError, match="empty input file"):
+        common.read_raw(str(empty))
+    binary = tmp_path / "binary.raw"
+    head = open(REAL_RAW).read().split("Values:")[0]
+    binary.write_bytes(head.encode() + b"Binary:\n" + bytes(range(256)))
+    with pytest.raises(common.MeasureError, match="binary raw file"):
+        common.read_raw(str(binary))

@@ -110,20 +110,41 @@ def test_fit_poles_keeps_sign():
     assert g0 == pytest.approx(0.9, rel=1e-6) and misfit < 1e-6
 
 
-def test_levenberg_linear():
+def test_fit_linear():
     x = np.linspace(0, 1, 11)
     y = 2.0 + 3.0 * x + 0.01 * np.cos(7 * x)
-    p, cost = bench.levenberg(lambda p: p[0] + p[1] * x - y, [0.0, 0.0])
+    p, cost = bench.fit(lambda p: p[0] + p[1] * x - y, [0.0, 0.0])
     best, residual, *_ = np.linalg.lstsq(np.stack([np.ones_like(x), x], axis=1), y, rcond=None)
     assert p == pytest.approx(best, rel=1e-6)
     assert cost == pytest.approx(float(residual[0]), rel=1e-4)
 
 
-def test_levenberg_rosenbrock():
-    p, cost = bench.levenberg(lambda p: np.array([10 * (p[1] - p[0] ** 2), 1 - p[0]]),
-                              [-1.2, 1.0])
+def test_fit_rosenbrock():
+    p, cost = bench.fit(lambda p: np.array([10 * (p[1] - p[0] ** 2), 1 - p[0]]), [-1.2, 1.0])
     assert p == pytest.approx([1.0, 1.0], abs=1e-5)
     assert cost < 1e-10
+
+
+def test_fit_steps_back_from_overflow():
+    # From p = 2 the first step lands below 0.1, where the residual overflows.
+    refused = []
+
+    def residual(p):
+        if p[0] < 0.1:
+            refused.append(p[0])
+            raise OverflowError("math range error")
+        return np.array([math.atan(p[0] - 0.3)])
+
+    p, cost = bench.fit(residual, [2.0])
+    assert refused
+    assert p[0] == pytest.approx(0.3, abs=1e-6) and cost < 1e-12
+
+
+def test_fit_refuses_a_bad_start():
+    with pytest.raises(bench.BenchError, match="no residual at the start"):
+        bench.fit(lambda p: np.array([math.exp(p[0])]), [1000.0])
+    with pytest.raises(bench.BenchError, match="least-squares fit"):
+        bench.fit(lambda p: np.array([math.nan, p[0]]), [1.0])
 
 
 # --- tone ---------------------------------------------------------------------------------
@@ -165,38 +186,6 @@ def test_tone_record_too_short():
 RAW = os.path.join(CASES, "line_small.raw")
 
 
-def test_read_raw_ascii_complex():
-    vectors = bench.read_raw_ascii(RAW)
-    assert list(vectors) == ["frequency", "v(fb)", "i(vin)"]
-    assert np.allclose(vectors["frequency"], [1e5, 1e6, 1e7], rtol=1e-15)
-    assert np.allclose(vectors["v(fb)"], [1, 1, 0.5 - 0.25j], rtol=1e-15)
-    assert np.allclose(vectors["i(vin)"], [-1e-6 + 3e-9j, -0.999e-6 + 3e-8j, -9e-7 - 2e-7j],
-                       rtol=1e-15, atol=0)
-
-
-def test_read_raw_ascii_truncated(tmp_path):
-    lines = open(RAW).read().splitlines()
-    path = write(tmp_path, "cut.raw", "\n".join(lines[:-3]) + "\n")
-    with pytest.raises(bench.BenchError, match="values for 3 points"):
-        bench.read_raw_ascii(path)
-
-
-@pytest.mark.parametrize("old,new", [("No. Variables: 3", "No. Variables: three"),
-                                     ("No. Points: 3\n", ""),
-                                     ("Values:\n", "Data:\n"),
-                                     ("\t2\ti(vin)\tcurrent\n", "")])
-def test_read_raw_ascii_garbled_header(tmp_path, old, new):
-    path = write(tmp_path, "bad.raw", open(RAW).read().replace(old, new, 1))
-    with pytest.raises(bench.BenchError):
-        bench.read_raw_ascii(path)
-
-
-def test_read_raw_ascii_garbled_value(tmp_path):
-    text = open(RAW).read().replace("-9.000000000000000e-07,", "-9.0O0e-07,", 1)
-    with pytest.raises(bench.BenchError):
-        bench.read_raw_ascii(write(tmp_path, "bad.raw", text))
-
-
 def test_gate_run(tmp_path):
     text = open(RAW).read().replace("\tv(fb)\t", "\tv(xcore.xrf.gi)\t", 1)
     freq, current, gate = bench.gate_run(write(tmp_path, "line_fb.raw", text))
@@ -210,9 +199,17 @@ def test_gate_run_without_gate_node():
         bench.gate_run(RAW)
 
 
-def test_read_raw_ascii_missing(tmp_path):
-    with pytest.raises(bench.BenchError, match="missing"):
-        bench.read_raw_ascii(str(tmp_path / "none.raw"))
+def test_gate_run_real_record(tmp_path):
+    text = open(RAW).read().replace("\tv(fb)\t", "\tv(xcore.xrf.gi)\t", 1)
+    text = text.replace("Flags: complex", "Flags: real", 1)
+    text = "\n".join(line.split(",")[0] for line in text.splitlines()) + "\n"
+    with pytest.raises(bench.BenchError, match="real data"):
+        bench.gate_run(write(tmp_path, "line_fb.raw", text))
+
+
+def test_gate_run_missing(tmp_path):
+    with pytest.raises(bench.common.MeasureError, match="missing input file"):
+        bench.gate_run(str(tmp_path / "line_fb.raw"))
 
 
 # --- column files -------------------------------------------------------------------------

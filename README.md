@@ -147,17 +147,34 @@ The picture is made by doc/render_layout.py (`make layout-png`) from the built G
 
 ## 5. Commands
 
-The project needs the machine's tools: ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Python 3
-with numpy (pytest for the tests, matplotlib for the datasheet's plots), Magic, Netgen and KLayout with its Python module
-($PYTHON_EXE), gdstk from PyPI in a venv over that Python, and `signoff`, the project's sign-off
-command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that all that failed stands in signoff/pending.
+```
+make run
+make check
+```
+
+`make run` is the main job. It builds the venv and the layout, then runs every bench of
+signoff/tia.toml at tt through `signoff sim`, with the rows' mismatch samples, and leaves its
+runs in build/signoff/tia.tt. It takes about 10 minutes on two cores. `make check` is the test
+command that CI runs: pytest, then `signoff run` on each configuration in signoff/.
+
+Both commands create build/venv when it is missing. It is made over the Python that carries
+KLayout's module ($PYTHON_EXE, else /opt/eda/bin/python3) with that Python's site packages, and
+numpy, scipy, pytest, matplotlib and gdstk are installed into it from PyPI. Every Python script
+that make starts runs in this venv. The targets that call `signoff` put its bin first on PATH,
+so the benches' `python3` scripts run there as well. The rest comes from the machine: ngspice
+45, the IHP SG13G2 kit under PDK_ROOT, Magic, Netgen, KLayout and `signoff`, the project's
+sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+The other targets are listed in the following table. JOBS sets the cores that `make run` and
+`make sim` give `signoff sim` (default 2).
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/ |
 | `make test` | pytest of the measurement scripts, the model and its bench, the datasheet script, the stress check and the bench wiring |
+| `make venv` | creates build/venv and installs the packages |
 | `make layout` | builds build/gds/tia_core.gds from layout/tia_core.py |
+| `make layout-png` | doc/tia_core.png from the built GDS |
 | `make sim BENCH=ac CORNER=tt` | one bench at one corner through `signoff sim` (BENCH=model runs the model bench) |
 | `make linearity` | the long linearity sweep at the five corners, recorded in doc/linearity.md |
 | `make datasheet` | doc/datasheet.md and its plots from the last whole sign-off run |
