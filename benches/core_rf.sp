@@ -16,7 +16,7 @@ Vpd   pd    0     0
 Iin   0     in    dc 0
 
 * --- core under test ----------------------------------------------------------------------
-XB    iref pd vbp vbpc vbn vbnc vhold vdd 0 tia_bias
+XB    iref pd vbp vbpc vbn vbnc vhold vbpb vbpcb vdd 0 tia_bias
 XC    in xo fb vctrl vctrl vbp vbpc vbn vbnc vhold pd vdd 0 tia_core
 XS    xo fb vbp vbn pd vdd 0 tia_sf
 

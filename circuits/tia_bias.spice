@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * tia_bias.spice: reference mirrors, filtered gate lines, wake one-shot
 * ------------------------------------------------------------------------------------------
-.subckt tia_bias iref pd vbp vbpc vbn vbnc vhold vdd vss
+.subckt tia_bias iref pd vbp vbpc vbn vbnc vhold vbpb vbpcb vdd vss
 
 * --- always-on stack ----------------------------------------------------------------------
 * hv PMOS diodes, own wells
@@ -43,10 +43,10 @@ XRF1   vbp_r  vbp    vss    rhigh w=0.5u l=170u
 XCF1   vbp    vdd    cap_cmim w=36u  l=36u
 * wake bypass, on while bpn is low
 XPS1   vbp_r  bpn    vbp    vdd    sg13_hv_pmos w=10u  l=0.5u
-* decoupling, about 2 pF of gate
+* decoupling, about 4 pF of gate
 * Each 0.1 % that vbp lags a vdd ripple puts 6 uA/V into xo through the core's load, so vbp
 * is decoupled to vdd and routed inside a vdd shield.
-XDPB   vdd    vbp    vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
+XDPB   vdd    vbp    vdd    vdd    sg13_hv_pmos w=80u  l=10u  ng=8
 Cw_vbp_r vbp_r vss 5f $ wire load (est.)
 Cw_vbp vbp vdd 30f $ wire load (est.), shielded by vdd
 
@@ -64,6 +64,17 @@ XCF3   vbpc   vdd    cap_cmim w=10u  l=10u
 * decoupling, about 4 pF of gate, to track vdd as vbp does
 XDP    vdd    vbpc   vdd    vdd    sg13_hv_pmos w=80u  l=10u  ng=8
 Cw_vbpc vbpc vdd 30f $ wire load (est.), shielded by vdd
+
+* --- buffer's own lines --------------------------------------------------------------------
+* The buffer's current source and cascode have lines of their own, so that out does not
+* reach the core's vbp and vbpc through their gate-drain capacitance.
+* corner near 0.7 MHz
+XRF5   vbp_r  vbpb   vss    rhigh w=0.5u l=40u
+XDB1   vdd    vbpb   vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
+XRF6   vbpc_r vbpcb  vss    rhigh w=0.5u l=3u
+XDB2   vdd    vbpcb  vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
+Cw_vbpb vbpb vdd 20f $ wire load (est.), shielded by vdd
+Cw_vbpcb vbpcb vdd 20f $ wire load (est.), shielded by vdd
 
 * --- vbn ----------------------------------------------------------------------------------
 * 3 P_u source, 60 uA
@@ -96,8 +107,10 @@ XNpd4  vbnc_r pd     vss    vss    sg13_hv_nmos w=1u   l=0.6u
 * In pd the line falls through it after the xo clamp is on.
 XRF4   vbnc_r vbnc   vss    rhigh w=0.5u l=4u
 XCF4   vbnc   vss    cap_cmim w=10u  l=10u
-* decoupling, about 2 pF of gate
-XDN    vss    vbnc   vss    vss    sg13_hv_nmos w=40u  l=10u  ng=4
+* decoupling, about 6 pF of gate
+* xo reaches vbnc through the cascode's gate-drain capacitance. With 2 pF the cascode's
+* gain sagged from 1 to 20 MHz, and |Zt| fell 2.3 dB across the band at ss_hot.
+XDN    vss    vbnc   vss    vss    sg13_hv_nmos w=120u l=10u  ng=12
 Cw_vbnc vbnc vss 20f $ wire load (est.)
 
 * --- wake one-shot ------------------------------------------------------------------------

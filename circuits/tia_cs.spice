@@ -32,7 +32,7 @@ XRL7 rl6  xo   vss  rppd  w=1u l=21.43u
 * about 1.5 kohm on vbnc
 XMRL rlt  vbnc vss  vss  sg13_hv_nmos w=3.5u l=0.6u
 * Cx, open-loop pole
-XCX  xo   vss  cap_cmim w=20u l=20u
+XCX  xo   vss  cap_cmim w=16u l=16u
 
 * --- power-down ---------------------------------------------------------------------------
 * xo clamp a V_T above vss

@@ -419,7 +419,7 @@ def draw_tia_cs(kit):
     via1(cell, 7.42, 1.375)
 
     # --- Cx over the load -----------------------------------------------------------------
-    place(cell, kit.device("cmim", w="20u", l="20u"), 15.2, 12.3)
+    place(cell, kit.device("cmim", w="16u", l="16u"), 15.2, 16.3)
 
     # top plate to xo on TopMetal1, down a stack at the left column
     rect(cell, TOPMETAL1, 0.1, 28.8, 16.0, 30.44)
@@ -428,7 +428,7 @@ def draw_tia_cs(kit):
     stack(cell, 0.77, 29.62, [(VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)])
 
     # bottom plate to the vss trunk
-    rect(cell, METAL5, 35.8, 19.5, 41.5, 20.7)
+    rect(cell, METAL5, 31.8, 19.5, 41.5, 20.7)
     stack(cell, 40.9, 20.1, [(VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)])
 
     # --- substrate ties -------------------------------------------------------------------
