@@ -35,7 +35,9 @@ X1    in out iref pd vdd 0 tia_channel
 Cload out   0     2p
 
 * --- analysis -----------------------------------------------------------------------------
-.option reltol=1e-4 method=gear
+* rshunt (1 Tohm on every node, pA at 3.6 V) lets the solver through the burst's first edge
+* at ff_hot, where it stopped with a timestep too small at node in.
+.option reltol=1e-4 method=gear rshunt=1e12
 * Every channel node is saved and no kit-internal node, because the PSP instances add
 * about 1300. measure/stress.py --update-deck rewrites the list from the netlists.
 * begin save list (written by measure/stress.py --update-deck)

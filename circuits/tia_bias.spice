@@ -57,6 +57,10 @@ XN3c   vbpc_r vmid   n3c    vss    sg13_hv_nmos w=24u  l=0.6u ng=3
 XN3k   n3c    vhold  vss    vss    sg13_hv_nmos w=0.3u l=6u
 * diode at 20 uA/um, V_SG about 1.9 V (tt)
 XP3    vbpc_r vbpc_r vdd    vdd    sg13_hv_pmos w=3u   l=1u
+* pd sink, 0.3 to 1 uA, holds vbpc about 0.7 V below vdd
+* With only the keeper's nA the diode let vbpc and vbpcb sit 0.11 V below vdd in power-down,
+* and out at 0.1 V put 3.39 V across the buffer cascode's drain and gate.
+XNpd3  vbpc_r pd     vss    vss    sg13_hv_nmos w=0.3u l=10u
 * light filter, corner near 10 MHz
 * It settles within 0.2 us and needs no wake bypass.
 XRF3   vbpc_r vbpc   vss    rhigh w=0.5u l=3u
@@ -71,7 +75,7 @@ Cw_vbpc vbpc vdd 30f $ wire load (est.), shielded by vdd
 * corner near 0.7 MHz
 XRF5   vbp_r  vbpb   vss    rhigh w=0.5u l=40u
 XDB1   vdd    vbpb   vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
-XRF6   vbpc_r vbpcb  vss    rhigh w=0.5u l=3u
+XRF6   vbpc   vbpcb  vss    rhigh w=0.5u l=3u
 XDB2   vdd    vbpcb  vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
 Cw_vbpb vbpb vdd 20f $ wire load (est.), shielded by vdd
 Cw_vbpcb vbpcb vdd 20f $ wire load (est.), shielded by vdd
@@ -107,10 +111,10 @@ XNpd4  vbnc_r pd     vss    vss    sg13_hv_nmos w=1u   l=0.6u
 * In pd the line falls through it after the xo clamp is on.
 XRF4   vbnc_r vbnc   vss    rhigh w=0.5u l=4u
 XCF4   vbnc   vss    cap_cmim w=10u  l=10u
-* decoupling, about 6 pF of gate
+* decoupling, about 4 pF of gate
 * xo reaches vbnc through the cascode's gate-drain capacitance. With 2 pF the cascode's
 * gain sagged from 1 to 20 MHz, and |Zt| fell 2.3 dB across the band at ss_hot.
-XDN    vss    vbnc   vss    vss    sg13_hv_nmos w=120u l=10u  ng=12
+XDN    vss    vbnc   vss    vss    sg13_hv_nmos w=80u  l=10u  ng=8
 Cw_vbnc vbnc vss 20f $ wire load (est.)
 
 * --- wake one-shot ------------------------------------------------------------------------

@@ -437,6 +437,26 @@ def ac_rows(run, ac):
                   "bandwidth (MHz)", "peaking (dB)"], lines)
 
 
+def margin_rows(run):
+    """Supply rejection, the burst and the electrode, per corner, from the channel's benches."""
+    lines = []
+    for corner in run.main_corners:
+        def read(bench, log, names):
+            return log_figures(os.path.join(run.spec_folder("tia", bench, corner), log), names)
+        psrr = read("psrr", "run.log", ["psrr_na_per_v", "out_vdd15_db"])
+        ac = read("ac", "run.log", ["flatness_db", "bw_electrode_mhz"])
+        noise = read("noise", "run.log", ["in_electrode_fa"])
+        burst = read("overload", "post.log", ["recovery_us", "sf_vgs_max_v", "fb_min_v"])
+        lines.append([corner, f"{psrr['psrr_na_per_v']:.0f}", f"{psrr['out_vdd15_db']:.1f}",
+                      f"{burst['recovery_us']:.3f}", f"{burst['sf_vgs_max_v']:.2f}",
+                      f"{burst['fb_min_v']:.2f}", f"{ac['flatness_db']:.2f}",
+                      f"{ac['bw_electrode_mhz']:.1f}", f"{noise['in_electrode_fa']:.0f}"])
+    return table(["corner", "supply rejection (nA/V)", "out/vdd at 15 MHz (dB)",
+                  "burst recovery (us)", "highest xo - fb (V)", "lowest fb (V)",
+                  "flatness (dB)", "bandwidth, +200 fF (MHz)", "noise, +200 fF (fA/rtHz)"],
+                 lines)
+
+
 def model_figures(run, folder):
     return {corner: log_figures(os.path.join(folder, corner, "command.log"), MODEL_FIGURES)
             for corner in run.main_corners}
@@ -807,6 +827,7 @@ def build(build_folder, settings, zt_folder, model_folder):
         "reference_table": reference_rows(run, reference),
         "reference_span": reference_span(reference),
         "powerdown_table": powerdown_rows(run),
+        "margins_table": margin_rows(run),
         "wake_corner": wake_corner,
         "core_table": core_size,
         "core_checks": core_state,

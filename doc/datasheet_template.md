@@ -192,7 +192,34 @@ run of {{run}} ({{netlist}}), with pd above and out below. The release is dotted
 
 ![Figure 4: wake after power-down](wake.png)
 
-## 8. The drawn core
+## 8. Supply rejection, overload and the electrode
+
+These figures go beyond the specification. A ring of channels shares one catheter supply, a
+transmit burst reaches every receive input, and the element's own capacitance may come on top
+of the pad's. The project's own rows hold them in signoff/tia.toml.
+
+Supply rejection is |out/vdd| over |Zt|, both from one ac deck with a source in series with vdd,
+so it is the ripple referred to the input in nA per volt. The core's load resistor returns to
+vss through a switch that opens in power-down, and the PMOS gate lines of the core and of the
+buffer are decoupled to vdd, each buffer line separate from the core's. What remains is the
+load's current following the small lag of vbp and vbpc behind a vdd ripple, which the drawn
+core's wiring sets. The row asks for at most 100 nA/V and is not met (section 11).
+
+The burst is three periods of 20 uA pp at 15 MHz on a 100 nA pp tone. A clamp in the loop
+follower keeps xo from running to vdd while the loop is saturated, so the follower's
+gate-source voltage stays within the 3.3 V rating, and the stress bench carries the same burst.
+The recovery time runs from the burst's end to the last 15 MHz period outside 1 dB of the tone
+before the burst.
+
+Flatness is the highest over the lowest |Zt| from 10 to 20 MHz. The electrode columns repeat the
+ac and noise benches with 200 fF more at in.
+
+The figures at each corner of the sign-off run of {{run}} ({{netlist}}) are listed in the
+following table.
+
+{{margins_table}}
+
+## 9. The drawn core
 
 tia_core holds the core stage, the feedback line with its divider and the replica loop with its
 OTA, reference string and vctrl filter. It is drawn by one gdstk script from the kit's device
@@ -212,12 +239,12 @@ the following table.
 
 ![tia_core layout](tia_core.png)
 
-## 9. Block notes
+## 10. Block notes
 
 Every sg13_hv device is rated for 3.3 V between any two of its terminals, and several of the
 devices below are there only to keep that rating at vdd = 3.6 V.
 
-### 9.1 Bias block
+### 10.1 Bias block
 
 An always-on stack sets two levels. vmid, at about 0.44 vdd, biases every cascode gate. vhold,
 near the input device's V_GS, is the level at which in is held in power-down, and it gates the
@@ -278,7 +305,7 @@ of the one-shot and of the bypass gate bpn are listed in the following table.
 | XNBc, XNB1, XNB2 | a 40 uA sink pulls bpn down while x is high |
 | XPK1 to XPK3 | three PMOS diodes from vdd hold bpn at vdd - 2.3 to 2.6 V, which keeps the gate-bulk voltage of the bypass switch XPS1 within its rating |
 
-### 9.2 Loop follower
+### 10.2 Loop follower
 
 XMS follows xo onto fb with its current from XMK on vbn. Its gm of about 2 mS puts the
 follower's pole near 1 GHz with the 0.3 pF on fb. fb falls to vss when the loop saturates at
@@ -291,7 +318,7 @@ At pd entry the clamp XCLX over XCLS sinks the decaying current of the core load
 within the rating. XCLS takes its gate from pd through XRPD (20 kohm), so that the step on xo
 does not kick the pd line seen by the lv hold in the core.
 
-### 9.3 Replica loop
+### 10.3 Replica loop
 
 The OTA tail XNT is 1.5 units of vbn and carries 30 uA. With the vctrl filter this places the
 unity-gain frequency of the loop near 1 MHz, and it keeps the V_DSAT of the load low enough for
@@ -303,7 +330,7 @@ In power-down the nodes under the PMOS sources are tied to kb, which sits two di
 above vss while XKS is on, about 2 V_T. With one diode the tie sat at 0.35 V at ff and left the
 PMOS sources at the rating.
 
-### 9.4 Feedback line
+### 10.4 Feedback line
 
 The gate divider is ten units from fb to gi (XCBS1 to XCBS10) and eight from gi to the body b
 (XCBG1 to XCBG8), all built from the one cap_cmim unit of section 1. Its ratio is the one that
@@ -311,11 +338,11 @@ gives the flattest |Z_F| above the corner of the divider. Eight units rather tha
 device resolve the distributed gate of the line in simulation. The gate feed is five rhigh
 segments of 0.5 um x 22 um in series (XRG1 to XRG5).
 
-## 10. What is not met
+## 11. What is not met
 
 {{pending_table}}
 
-## 11. Sources
+## 12. Sources
 
 The datasheet was generated from the folders listed in the following table. The written time
 is that of the folder's values or outputs.
