@@ -181,3 +181,39 @@ the test or run that would fail if it came back.
      - serious
      - None needed in the design: it is a planted fault.
      - Fault ``vbp_diode_length`` in ``signoff/tia.toml``, caught by row ``peaking``.
+   * - R12
+     - The electrode over the channel is in no extraction; 200 fF more at in would cut the
+       bandwidth at ss_hot to about 16 to 17 MHz and raise noise at ff_hot.
+     - serious
+     - The electrode's capacitance is the pad of the 350 fF that every bench keeps; the ac and
+       noise benches repeat their runs with 200 fF more at in.
+     - Stretch rows ``bandwidth_electrode`` and ``noise_electrode`` in ``signoff/tia.toml``,
+       printed at every corner, and the datasheet's margins table.
+   * - R17
+     - A 20 uA pp burst of three periods at 15 MHz took xo to 3.32 V at ff_hot, over the
+       gate-bulk rating of the gates on xo.
+     - serious
+     - A clamp in the loop follower block sinks xo to vss above a knee of 2.4 to 2.9 V, kicked
+       from fb; the stress bench carries the burst.
+     - Row ``overload`` (recovery within 0.5 us) at every corner in ``signoff/tia.toml``; row
+       ``stress_hv`` with the burst in ``signoff/tia_schematic.toml``, which misses by 2.5 mV at
+       the x_ss_hot_low crossing and stands in ``signoff/pending``.
+   * - R18
+     - Supply ripple at 15 MHz reached out at -4 to -5.5 dB, 350 to 770 nA/V at the input.
+     - serious
+     - The gain resistor returns to vss through a switch; vbp, vbpc and the buffer's own lines
+       are decoupled to vdd. The row's 100 nA/V is not reached (210 to 330 nA/V) and stands in
+       ``signoff/pending`` after three recorded attempts.
+     - Row ``psrr`` at every corner in ``signoff/tia.toml`` (benches/psrr.sp).
+   * - L10
+     - THD at 200 nA pp is about -31 dBc at the slow corners, from the open loop.
+     - lesser
+     - Not mended in this round; the model bench prints the split between the triode law and
+       the open loop.
+     - Stretch row ``thd_stretch`` at every corner and the model bench's HD2 split.
+   * - L11
+     - |Zt| spans 2.8 dB from 10 to 20 MHz at ss_hot.
+     - lesser
+     - The cascode gate lines are decoupled harder and the buffer's are split from the core's,
+       so xo and out no longer reach the core's cascodes; Cx goes to 16 um.
+     - Row ``flatness`` with 20 mismatch samples at every corner in ``signoff/tia.toml``.

@@ -131,6 +131,15 @@ def test_known_values_land_in_their_cells(case):
     assert cells(sheet, "saturation")[5] == "schematic, tia_schematic run of 2026-01-02 03:04"
 
 
+def test_margins_table_per_corner(case):
+    result, out = generate(case)
+    assert result.returncode == 0, result.stderr
+    sheet = (out / "datasheet.md").read_text()
+    assert cells(sheet, "ss_hot", 8) == ["ss_hot", "320", "-9.9", "0.200", "1.30", "-0.01",
+                                         "1.40", "17.6", "210"]
+    assert cells(sheet, "tt", 8)[1:4] == ["250", "-12.0", "0.130"]
+
+
 def test_sections_read_their_folders(case):
     result, out = generate(case)
     assert result.returncode == 0, result.stderr
@@ -269,6 +278,8 @@ def test_columns_by_name_in_any_order(tmp_path):
     "runs/tia/spec/ac/ff_cold/zt.dat",
     "runs/tia/spec/linearity/ss_hot/lin_1.dat",
     "runs/tia/spec/wake/ss_cold/wake.dat",
+    "runs/tia/spec/psrr/ff_hot/run.log",
+    "runs/tia/spec/overload/tt/post.log",
     "runs/tia_core/spec/values.csv",
     "runs/tia_core/report.json",
     "runs/tia_core/drc/front.log",

@@ -167,6 +167,10 @@ HELD = {"tt": (1.092, 0.535), "ss_cold": (1.026, 0.398), "ss_hot": (1.016, 0.455
 REFERENCE = {"tt": (257.8, 257.5, -15.9), "ss_cold": (286.5, 285.7, -38.2),
              "ss_hot": (286.5, 285.7, -38.2), "ff_cold": (229.1, 229.3, 12.0),
              "ff_hot": (229.1, 229.3, 12.0), "x_ss_hot_low": (229.0, 229.2, 12.0)}
+#            psrr (nA/V), burst recovery (us), flatness (dB), noise with 200 fF (fA/rtHz)
+MARGINS = {"tt": (250.0, 0.13, 0.5, 200.0), "ss_cold": (300.0, 0.13, 0.6, 185.0),
+           "ss_hot": (320.0, 0.2, 1.4, 210.0), "ff_cold": (280.0, 0.13, 0.3, 195.0),
+           "ff_hot": (290.0, 0.13, 0.7, 220.0)}
 PARTS = ["line_fa", "input_device_fa", "load_fa", "bias_fa", "followers_fa", "other_fa"]
 
 
@@ -229,7 +233,16 @@ def main():
               f"out_v = {vout}\nz0                  =  {r0 * 1e6:.6e}\n"
               f"zmax                =  {r0 * 1.1e6:.6e} at=  1.2e+07\n"
               f"zt15_mohm = {zt15 / 1e6:.6g}\nbw_mhz = {fn * 0.9:.4g}\n"
-              f"peaking_db = {dict(TIA_VALUES)['peaking'][CORNERS.index(corner)][1]}\n")
+              f"peaking_db = {dict(TIA_VALUES)['peaking'][CORNERS.index(corner)][1]}\n"
+              f"flatness_db = {MARGINS[corner][2]}\nbw_electrode_mhz = {fn * 0.8:.4g}\n")
+        psrr, burst, _, noise_electrode = MARGINS[corner]
+        write(os.path.join(tia, "spec", "psrr", corner, "run.log"),
+              f"{NOTE}\npsrr_na_per_v = {psrr}\nout_vdd15_db = {20 * math.log10(psrr / 1e3):.4g}\n")
+        write(os.path.join(tia, "spec", "overload", corner, "post.log"),
+              f"recovery_us = {burst}\nburst_end_us = 1.4\nsf_vgs_max_v = 1.3\n"
+              f"fb_min_v = -0.01\n")
+        write(os.path.join(tia, "spec", "noise", corner, "run.log"),
+              f"{NOTE}\nin_electrode_fa = {noise_electrode}\n")
 
     grid = np.linspace(10e6, 20e6, 11)
     base = np.sqrt(np.sum(noise_parts(grid) ** 2, axis=0))

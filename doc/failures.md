@@ -205,3 +205,72 @@ The runs in this section are `signoff sim` runs of the schematic, one bench at o
     smaller fb swing, model and transistors agree within 1 % (866 and 866, 818 and 822 nA pp).
     No fix in the model: the dynamic-range row is read from it, and the datasheet prints the
     transistors' compression beside it.
+
+## 11. Margins beyond the specification
+
+The runs in this section were made on 2026-12-23 with the drawn core extracted and the rest
+schematic, unless stated otherwise. Entries 46 to 48 are the three recorded attempts on the
+supply-rejection row, 49 to 51 those on the flatness row, and 53 and 54 those on the stretch
+rows.
+
+46. **The load resistor returned to vdd.** Supply rejection was 719 nA/V at tt (psrr bench,
+    10 to 20 MHz). The string from xo to vdd put 26 uA/V of ripple into xo, about 90 nA/V at the
+    input by itself. Fix: the string returns to vss through an hv NMOS switch on vbnc, which
+    opens in power-down so that the xo clamp still holds xo a V_T above vss. Supply rejection
+    fell to 239 (tt), 300 (ss_cold) and 231 nA/V (ff_hot), still above 100.
+47. **vbp and vbpc lagged a vdd ripple by about 1 %.** Their filter capacitors go to vdd, but
+    30 fF of estimated wire load to vss and the core's own wiring (vbp to vss, vbn and the
+    replica's nodes, about 25 fF on the extracted core) left vbp 0.9 % behind vdd. With the
+    load's 6 mS that is 55 uA/V into xo. Attempt: the wire loads referenced to vdd (the lines are
+    to be routed inside a vdd shield), 4 pF of PMOS gate on vbp and 4 pF on vbpc. The schematic
+    reached 120 to 190 nA/V, and the extracted core stayed at 210 to 330 nA/V.
+48. **No practical decoupling reaches 100 nA/V.** Attempt: 8 pF of gate on vbp and vbpc and the
+    buffer's lines split off (entry 50). With 1 nF ideal capacitors on all four PMOS gate lines
+    the extracted core gives 74 nA/V at tt, and 12 pF more of gate oxide gives 142 nA/V, so the
+    row needs either tens of pF under the element or a load whose current does not follow its
+    gate line, and it stays in signoff/pending with its figures.
+49. **|Zt| fell 2.3 dB across the band at ss_hot.** The flatness row read 2.28 dB at ss_hot,
+    with a bump of 0.9 dB near 9 MHz and 0.905 Mohm at 20 MHz. Tried without success: Cx from
+    20 to 16 um (2.14 dB), 20 % more core current (2.74 dB, bandwidth 19.5 MHz) and vbpc 0.2 V
+    lower to give the load more V_DS (2.23 to 2.32 dB).
+50. **The cascode gate lines carried xo and out back into the core.** xo reaches vbnc through
+    the input cascode's gate-drain capacitance and out reaches vbpc through the buffer's cascode,
+    so the core's gain sagged between 1 and 20 MHz (the model bench's doublet at 1.3 and 1.9 MHz
+    at ss_hot). With 1 nF ideal capacitors on vbnc, vbpc and vbp the band was flat to 0.95 dB.
+    Fix: the buffer's current source and cascode get lines of their own (vbpb, vbpcb), vbnc gets
+    4 pF of gate and vbpc 4 pF, and Cx goes from 20 to 16 um, which trims the loop's peaking
+    back. Flatness is 1.46 dB worst with mismatch at ss_hot (20 samples), bandwidth 25.4 MHz.
+51. **The buffer cascode saw 3.39 V in power-down.** With its gate on its own line, fed only by
+    the keeper's nA, vbpcb sat 0.11 V below vdd while out fell to 0.1 V (stress bench, ff_hot and
+    ff_cold, schematic). Fix: an hv NMOS on pd sinks 0.3 to 1 uA from the vbpc diode in
+    power-down, which holds the lines about 0.7 V below vdd. The power-down current rises to
+    3.1 uA at ff_cold.
+52. **The stress bench stopped at the burst's first edge.** ngspice gave a timestep too small
+    at node in at ff_hot (and at ff_cold in an earlier tree). Fix: `rshunt=1e12` in the stress
+    deck, which adds picoamps to each node.
+53. **Noise at ff_hot is 205 fA/rtHz against the 200 fA/rtHz stretch.** The line gives most of
+    it (4kT Re Y11 with the gate bootstrapped). Attempts: the vbnc decoupling of entry 50 cut it
+    from 211.6 to 205.3 fA/rtHz; 20 % more core current gave 203.1 fA/rtHz and broke the
+    flatness row at ss_hot (1.51 dB nominal). The row stays printed at its best figure.
+54. **Wake at ss_cold grew from 1.47 to 1.93 us.** The hold switch on in is an hv NMOS driven
+    by pd, so at 1.08 V it cannot hold in above about 0.40 V, 0.21 V under its working level at
+    ss_cold. At release the loop saturates, fb swings to 1.5 V and back, and the divider drags
+    the line's gate 0.4 V down when fb returns. The gate recovers through its 360 kohm feed
+    with about 0.3 us, and the gain stays high meanwhile. The stronger vbnc and vbpc decoupling
+    added about one 15 MHz period each. The 1 us aim is not met. The fix is a hold level that
+    does not depend on the pd swing, which is a change to the drawn core.
+55. **xo passed its rating during a transmit burst.** With in pulled low the input device turns
+    off and the 1.9 mA load takes xo to 3.32 V (ff_hot) and 3.37 V (ff_cold) at 3.6 V, over the
+    gate-bulk rating of every gate on xo (overload bench, extracted core; stress bench,
+    schematic). The review's 3.33 V gate to source was xo's peak and fb's dip taken at
+    different half-periods; the largest simultaneous xo - fb is 1.30 V. Fix: a clamp in tia_sf
+    that sinks xo to vss above vbn + V_GS + V_SG (knee 2.4 V at ff_hot to 2.9 V at ss_cold),
+    with a 6 um MIM kick from fb and its gate held at vss in power-down. xo now peaks at 2.80 to
+    2.90 V and the tone recovers in 0.133 us at every corner.
+56. **Clamps that did not hold.** A diode stack from xo to fb left xo at 3.32 V, because fb
+    follows xo up and sinks only the follower's 0.3 mA. A comparator on vbp switched near
+    vdd - 0.55 V, too high at 3.6 V and too close to the swing at 3.0 V. A reference fed from vbp
+    fell to 0 V in power-down and put 3.49 V across its feed PMOS. Without the kick the clamp
+    let xo overshoot to 3.12 to 3.20 V, and a kick on xo instead of fb raised Zt by 0.8 %.
+    With its gate floating in power-down the clamp pulled xo to 0.1 V and put 3.5 V on the load
+    cascode. Each was replaced by the design of entry 55.
