@@ -274,3 +274,8 @@ rows.
     let xo overshoot to 3.12 to 3.20 V, and a kick on xo instead of fb raised Zt by 0.8 %.
     With its gate floating in power-down the clamp pulled xo to 0.1 V and put 3.5 V on the load
     cascode. Each was replaced by the design of entry 55.
+57. **The planted bias fault was no longer caught by peaking.** After the margin work the
+    peaking is at most 0.9 dB, and the vbp diode fault raises it only to 1.86 dB at ss_cold (the
+    fault's run in the sign-off of 2026-12-23 16:00), under the 2 dB limit. The same fault takes
+    the flatness row to 1.91 dB at ss_hot and Zt at 15 MHz to 1.299 Mohm, so the fault is now
+    aimed at the flatness row.
