@@ -180,7 +180,8 @@ the test or run that would fail if it came back.
        the loads' 1 um cuts the core's current, and peaking and Zt rise.
      - serious
      - None needed in the design: it is a planted fault.
-     - Fault ``vbp_diode_length`` in ``signoff/tia.toml``, caught by row ``peaking``.
+     - Fault ``vbp_diode_length`` in ``signoff/tia.toml``, caught by row ``flatness`` (1.91 dB at
+       ss_hot with the fault) since peaking stays under 1 dB.
    * - R12
      - The electrode over the channel is in no extraction; 200 fF more at in would cut the
        bandwidth at ss_hot to about 16 to 17 MHz and raise noise at ff_hot.
