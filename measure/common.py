@@ -2,6 +2,7 @@
 # common.py: wrdata and raw-file reading, tone analysis
 # ------------------------------------------------------------------------------------------
 
+import math
 import os
 
 import numpy as np
@@ -192,6 +193,25 @@ def _is_value(cell, complex_data):
     if len(parts) != (2 if complex_data else 1):
         return False
     return all(_is_number(part) for part in parts)
+
+
+def period_amplitudes(t, v, t0, n, f0):
+    """Peak-to-peak of v in n whole periods of f0 from t0; also the fewest samples in one."""
+    period = 1.0 / f0
+    amps, fewest = [], None
+    for k in range(n):
+        a, b = t0 + k * period, t0 + (k + 1) * period
+        inside = (t > a) & (t < b)
+        vals = np.concatenate((v[inside], np.interp([a, b], t, v)))
+        amps.append(float(np.max(vals) - np.min(vals)))
+        cnt = int(np.count_nonzero(inside))
+        fewest = cnt if fewest is None else min(fewest, cnt)
+    return np.array(amps), fewest
+
+
+def whole_periods(t_end, t0, f0):
+    """Whole periods of f0 from t0 to t_end."""
+    return int(math.floor((t_end - t0) * f0 * (1 + 1e-12)))
 
 
 def tone_amplitudes(t, y, f0, periods, nharm=5, per_period=256, label=""):

@@ -68,20 +68,6 @@ def burst_window(t, mark, path):
     return crossing(t, mark, rise, half), crossing(t, mark, fall, half)
 
 
-def period_amplitudes(t, v, t0, n, f0):
-    """Peak-to-peak of v in n whole periods from t0; also the fewest samples in one."""
-    period = 1.0 / f0
-    amps, fewest = [], None
-    for k in range(n):
-        a, b = t0 + k * period, t0 + (k + 1) * period
-        inside = (t > a) & (t < b)
-        vals = np.concatenate((v[inside], np.interp([a, b], t, v)))
-        amps.append(float(np.max(vals) - np.min(vals)))
-        cnt = int(np.count_nonzero(inside))
-        fewest = cnt if fewest is None else min(fewest, cnt)
-    return np.array(amps), fewest
-
-
 def measure(sigdir=None, f0=15e6, fname="overload.dat"):
     """Figures as printed (see HELP); raises MeasureError with the reason."""
     if f0 <= 0:
@@ -96,7 +82,7 @@ def measure(sigdir=None, f0=15e6, fname="overload.dat"):
     if t_pre < t[0]:
         raise MeasureError(f"{path}: the burst starts {(t_on - t[0]) * f0:.1f} periods into "
                            f"the record, need {PRE_CYCLES} before it")
-    pre, fewest_pre = period_amplitudes(t, out, t_pre, PRE_CYCLES, f0)
+    pre, fewest_pre = common.period_amplitudes(t, out, t_pre, PRE_CYCLES, f0)
     ref = float(np.mean(pre))
     if ref < MIN_PP_V:
         raise MeasureError(f"{path}: amplitude before the burst {ref * 1e3:.3g} mV pp is "
@@ -110,11 +96,11 @@ def measure(sigdir=None, f0=15e6, fname="overload.dat"):
                            f"{rms:.3g} V)")
 
     # periods after the burst
-    n_after = int(math.floor((t[-1] - t_off) / period * (1 + 1e-12)))
+    n_after = common.whole_periods(t[-1], t_off, f0)
     if n_after < MIN_AFTER:
         raise MeasureError(f"{path}: {n_after} whole periods after the burst's end at "
                            f"{t_off * 1e6:.4g} us, need at least {MIN_AFTER}")
-    after, fewest_after = period_amplitudes(t, out, t_off, n_after, f0)
+    after, fewest_after = common.period_amplitudes(t, out, t_off, n_after, f0)
     fewest = min(fewest_pre, fewest_after)
     if fewest < MIN_SAMPLES:
         raise MeasureError(f"{path}: a period holds only {fewest} samples, need "

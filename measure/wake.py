@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import sys
 
@@ -50,21 +49,6 @@ def release_time(t, vpd, path):
                        f"level) after being high: no release")
 
 
-def cycle_amplitudes(t, v, t_r, f0, path):
-    """Peak-to-peak of v in each whole period after t_r; also the fewest samples in one."""
-    period = 1.0 / f0
-    n = int(math.floor((t[-1] - t_r) / period * (1 + 1e-12)))
-    amps, fewest = [], None
-    for k in range(n):
-        a, b = t_r + k * period, t_r + (k + 1) * period
-        inside = (t > a) & (t < b)
-        vals = np.concatenate((v[inside], np.interp([a, b], t, v)))
-        amps.append(float(np.max(vals) - np.min(vals)))
-        cnt = int(np.count_nonzero(inside))
-        fewest = cnt if fewest is None else min(fewest, cnt)
-    return np.array(amps), fewest
-
-
 def measure(sigdir=None, f0=15e6, fname="wake.dat"):
     """{'settle_us', 'release_us', 'final_pp_mv'}; raises MeasureError with the reason."""
     if f0 <= 0:
@@ -72,7 +56,8 @@ def measure(sigdir=None, f0=15e6, fname="wake.dat"):
     path = os.path.join(common.signoff_dir(sigdir), fname)
     t, (v, vpd) = common.read_wrdata(path, 2)
     t_r = release_time(t, vpd, path)
-    amps, fewest = cycle_amplitudes(t, v, t_r, f0, path)
+    n = common.whole_periods(t[-1], t_r, f0)
+    amps, fewest = common.period_amplitudes(t, v, t_r, n, f0)
     if len(amps) < MIN_CYCLES:
         raise MeasureError(f"{path}: {len(amps)} whole cycles of {f0 / 1e6:g} MHz after the "
                            f"release at {t_r * 1e6:.4g} us, need at least {MIN_CYCLES}")
