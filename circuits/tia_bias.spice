@@ -70,11 +70,12 @@ XDP    vdd    vbpc   vdd    vdd    sg13_hv_pmos w=80u  l=10u  ng=8
 Cw_vbpc vbpc vdd 30f $ wire load (est.), shielded by vdd
 
 * --- buffer's own lines --------------------------------------------------------------------
-* The buffer's current source and cascode have lines of their own, so that out does not
-* reach the core's vbp and vbpc through their gate-drain capacitance.
+* The buffer's current source and cascode have lines of their own, so that out reaches the
+* core's vbp and vbpc only through a filter.
 * corner near 0.7 MHz
 XRF5   vbp_r  vbpb   vss    rhigh w=0.5u l=40u
 XDB1   vdd    vbpb   vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
+* fed from vbpc, not the diode, so that vbpcb takes vbpc's power-down level
 XRF6   vbpc   vbpcb  vss    rhigh w=0.5u l=3u
 XDB2   vdd    vbpcb  vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
 Cw_vbpb vbpb vdd 20f $ wire load (est.), shielded by vdd
