@@ -77,9 +77,10 @@ Cload out   0     2p
 + v(x1.xsf.pdr) v(x1.xsf.sd) v(x1.xsf.xcl)
 * end save list
 .control
-* A 20 ns largest step resolves the supply ramp and the 0.4 MHz replica loop, and the
-* step control follows the pd edges.
-tran 5n 50u 0 20n
+* The largest step is 5 ns. With 20 ns the solver met the burst's first edge from a long
+* step and stopped with a timestep too small at node in, at ff_hot or ff_cold depending on
+* a few fF of wiring in the loop follower.
+tran 5n 50u 0 5n
 set filetype=ascii
 write stress.raw
 let npts = length(time)

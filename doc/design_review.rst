@@ -218,3 +218,125 @@ the test or run that would fail if it came back.
      - The cascode gate lines are decoupled harder and the buffer's are split from the core's,
        so xo and out no longer reach the core's cascodes; Cx goes to 16 um.
      - Row ``flatness`` with 20 mismatch samples at every corner in ``signoff/tia.toml``.
+   * - R13
+     - With vdd up and vlogic absent, pd of every ring channel sits near 0 V, so 32 channels
+       draw about 105 mA and the level shifters hold random states.
+     - serious
+     - Planned for the ring: a logic-good detector in hv devices holds every pd high and every
+       switch open until vlogic is up and reset has run; each reference copy is gated by pd.
+     - Not built yet (``ring`` in ``signoff/pending``); a ring power-up bench in both supply
+       orders with vlogic held at 0 V for 10 us is planned.
+   * - R14
+     - A binary select through level shifters whose edges are skewed passes through a third
+       code and closes a third switch.
+     - serious
+     - Planned for the ring: sel_en gates the 3.3 V decoder, and sel moves only while sel_en
+       has been low for two cycles.
+     - Not built yet (``ring``); the ring bench's overlap figure of the switches' gate drives.
+   * - R15
+     - A reference tap alone does not make a gain mode: at 0.5 Mohm peaking rises to about
+       3.6 dB and vctrl passes vdd at the slow, hot, low-passives crossing.
+     - serious
+     - Planned: a low-gain mode switches an equal line section in parallel and halves the
+       core's gain with it.
+     - Not built yet (``gain_modes`` in ``signoff/pending``); each mode's own rows.
+   * - R16
+     - One group of eight channels over a walk through eight selections takes about 15 minutes
+       a corner on one thread, more with the controller as transistor cells.
+     - serious
+     - Planned: the controller's RTL co-simulated with one group over a short sequence that
+       keeps the hard cases; the whole ring once at tt as a recorded make target.
+     - Not built yet (``ring``); the CI time of the ring's configuration.
+   * - L12
+     - Four channels at 4.0 mA exceed a 15 mA ring budget, a reference copy that sinks 20 uA
+       in power-down costs 640 uA in sleep, and tia_core spans 69.96 of the 70 um pitch.
+     - lesser
+     - The ring budget is four channels' current plus 1 mA; reference copies are gated by pd;
+       the tiling rails run over tia_core on upper metal.
+     - Not built yet (``ring`` and ``channel_layout``); the ring's supply rows and a DRC of
+       two abutted channels.
+   * - R20
+     - The strip beside tia_core (3,878 um2) cannot hold the bias block's, loop follower's and
+       buffer's 5.5 pF of MIM and 13.2 pF of hv gate decoupling with their devices.
+     - serious
+     - Planned before the strip is drawn: a table of every capacitor with its line, value,
+       type, worst voltage, area and the row that needs it; lv gate where the voltage allows,
+       MIM over tia_core, no decoupling that no row needs.
+     - Not built yet (``channel_layout`` in ``signoff/pending``); the area goal of the drawn
+       channel.
+   * - L13
+     - With 1 nF from vctrl to vss the supply rejection moved only from 206.7 to 202.8 nA/V at
+       tt: the input node carries the ripple, not vctrl.
+     - lesser
+     - Recorded as the cause in failure 48; a load whose current does not follow vdd, or more
+       gm, is the remaining lever.
+     - Row ``psrr`` at every corner, in ``signoff/pending`` with its figures.
+   * - R22
+     - A closed hv transmission gate at 3.6 V has 3.6 V from gate to bulk; an open PMOS beside
+       a powered-down channel's out at 0.1 V has 3.5 V from gate to drain.
+     - serious
+     - Planned for the ring: gate rails clamped within 3.3 V of every terminal, and the stress
+       check on the decoder, shifters, multiplexer and detector at both ff corners in every
+       mode.
+     - Not built yet (``ring``); the ring's stress rows.
+   * - R23
+     - Two steps three cycles apart move sel while sel_en is high, so two switches' drives
+       overlap through the shifters' skew.
+     - serious
+     - Planned for the controller: one sequence for every change, with the rules asserted on
+       the RTL at step spacings of one to five cycles.
+     - Not built yet (``ring``); the controller's self-checking bench.
+   * - R24
+     - With vlogic first and vdd absent, ready rises over a ring with no supply.
+     - serious
+     - Planned: pwr_ok from the detector enters the controller's reset, and the wake count
+       starts at the later of the pd release and the reset's release.
+     - Not built yet (``ring``); the power-up bench in both orders and with a vlogic dip.
+   * - R25
+     - With vlogic absent every channel is out of power-down with its reference cut, so its
+       pd-driven protections are off and the buffer cascode sees 3.39 V at 3.6 V.
+     - serious
+     - Planned: the detector pulls every pd to about 1.2 V from the vdd side behind an hv
+       series device.
+     - Not built yet (``ring``); stress through the power-up bench.
+   * - R26
+     - One channel costs about 6 CPU s per simulated us from a supply ramp, so a 38 us group
+       sequence takes about 30 minutes a corner.
+     - serious
+     - Planned: the group bench starts from the operating point with nodesets and keeps a
+       short sequence; the other corners run only if the 30 minute aim holds.
+     - Not built yet (``ring``); the group bench's CPU time in the README.
+   * - L14
+     - ready could stay high after sel_en falls.
+     - lesser
+     - Planned: ready falls on sel_en's edge.
+     - Not built yet (``ring``); the controller's bench asserts that ready implies sel_en high
+       for two cycles.
+   * - L15
+     - An asynchronous reset races sel against sel_en.
+     - lesser
+     - Planned: reset clears sel_en and sets pd asynchronously and clears sel two cycles later.
+     - Not built yet (``ring``); the controller's reset test.
+   * - L16
+     - Step to ready cannot meet 2 us with two synchroniser cycles, two break-before-make
+       cycles and WAKE_CYCLES.
+     - lesser
+     - The ring figure is about 2.3 us, with the selected channel's gain within 1 dB at
+       ready's rise.
+     - Not built yet (``ring``); the group bench's step-to-ready figure.
+   * - L17
+     - Two mode bits synchronised a cycle apart can pass through a third mode.
+     - lesser
+     - Planned: a mode is accepted after its synchronised code has held for two cycles.
+     - Not built yet (``ring``); the controller's bench skews the bits by a cycle.
+   * - L18
+     - tia_core's right-edge NWell ends 0.54 um from a neighbour's left-edge P+ tie at a 70 um
+       pitch, against 0.62 um for NW.f1.
+     - lesser
+     - Planned: edge clearance when the channel is drawn.
+     - Not built yet (``channel_layout``); a DRC of two abutted channels in both orientations.
+   * - L19
+     - A stale estimate of the strip's blocks in the ring's tiling paragraph.
+     - lesser
+     - Mended in the architecture.
+     - Nothing to run.

@@ -279,3 +279,20 @@ rows.
     fault's run in the sign-off of 2026-12-23 16:00), under the 2 dB limit. The same fault takes
     the flatness row to 1.91 dB at ss_hot and Zt at 15 MHz to 1.299 Mohm, so the fault is now
     aimed at the flatness row.
+58. **The feedback line's gate reached 3.3025 V in a burst at the x_ss_hot_low crossing.**
+    At 3.0 V the load, not the clamp, stopped xo at 2.83 V, because the clamp's knee (vbn, an
+    NMOS sense diode with 0.4 V of body effect and the comparator's V_SG) sat at the rail. fb
+    followed to 1.45 V and the divider lifted the gate 0.53 V above vctrl's 2.77 V (stress
+    bench, schematic, 2026-12-23 22:16). A sink from fb on the comparator's output alone
+    gained 4 mV, because that output rose only to 0.84 V. Fix: the sense diode is an hv PMOS
+    in its own well, which brings the knee under the rail at 3.0 V, and an hv NMOS on the
+    comparator's output sinks fb (10 um), so fb peaks at 1.35 V and the gate at 3.276 V. The
+    stress row holds at every corner and the crossing (3.298 V worst, ff_hot, the loop
+    follower's drain to gate in power-down, as before), and overload recovery is 0.2 us at
+    every corner (extracted core), against 0.133 us before, because the sink holds fb down for
+    one more period after the burst.
+59. **The stress bench stopped with a timestep too small before the burst.** With a few fF
+    of estimated wiring on the clamp's nodes the run stopped 11 ns before the burst at ff_hot,
+    and without it at ff_cold (stress bench, schematic). Fix: the largest step is 5 ns
+    instead of 20 ns, so the solver meets the burst's first edge from a short step. A run
+    takes 28 s instead of 10 s.
