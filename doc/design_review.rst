@@ -194,11 +194,12 @@ the test or run that would fail if it came back.
      - A 20 uA pp burst of three periods at 15 MHz took xo to 3.32 V at ff_hot, over the
        gate-bulk rating of the gates on xo.
      - serious
-     - A clamp in the loop follower block sinks xo to vss above a knee of 2.4 to 2.9 V, kicked
-       from fb; the stress bench carries the burst.
+     - A clamp in the loop follower block sinks xo to vss above vbn plus two V_SG, kicked from
+       fb, and pulls fb down with it, so the feedback line's gate stays under 3.3 V where vctrl
+       is highest; the stress bench carries the burst.
      - Row ``overload`` (recovery within 0.5 us) at every corner in ``signoff/tia.toml``; row
-       ``stress_hv`` with the burst in ``signoff/tia_schematic.toml``, which misses by 2.5 mV at
-       the x_ss_hot_low crossing and stands in ``signoff/pending``.
+       ``stress_hv`` with the burst in ``signoff/tia_schematic.toml`` at every corner and the
+       x_ss_hot_low crossing.
    * - R18
      - Supply ripple at 15 MHz reached out at -4 to -5.5 dB, 350 to 770 nA/V at the input.
      - serious
