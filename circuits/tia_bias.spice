@@ -45,8 +45,9 @@ XCF1   vbp    vdd    cap_cmim w=36u  l=36u
 XPS1   vbp_r  bpn    vbp    vdd    sg13_hv_pmos w=10u  l=0.5u
 * decoupling, about 4 pF of gate
 * Each 0.1 % that vbp lags a vdd ripple puts 6 uA/V into xo through the core's load, so vbp
-* is decoupled to vdd and routed inside a vdd shield.
-XDPB   vdd    vbp    vdd    vdd    sg13_hv_pmos w=80u  l=10u  ng=8
+* is decoupled to vdd and routed inside a vdd shield. The fingers are 2.5 um long because at
+* 10 um the channel's resistance put 35 fA/rtHz at the input through vbp at ff_hot.
+XDPB   vdd    vbp    vdd    vdd    sg13_hv_pmos w=320u l=2.5u ng=32
 Cw_vbp_r vbp_r vss 5f $ wire load (est.)
 Cw_vbp vbp vdd 30f $ wire load (est.), shielded by vdd
 
@@ -112,10 +113,10 @@ XNpd4  vbnc_r pd     vss    vss    sg13_hv_nmos w=1u   l=0.6u
 * In pd the line falls through it after the xo clamp is on.
 XRF4   vbnc_r vbnc   vss    rhigh w=0.5u l=4u
 XCF4   vbnc   vss    cap_cmim w=10u  l=10u
-* decoupling, about 4 pF of gate
+* decoupling, about 4 pF of gate, 2.5 um fingers as on vbp
 * xo reaches vbnc through the cascode's gate-drain capacitance. With 2 pF the cascode's
 * gain sagged from 1 to 20 MHz, and |Zt| fell 2.3 dB across the band at ss_hot.
-XDN    vss    vbnc   vss    vss    sg13_hv_nmos w=80u  l=10u  ng=8
+XDN    vss    vbnc   vss    vss    sg13_hv_nmos w=320u l=2.5u ng=32
 Cw_vbnc vbnc vss 20f $ wire load (est.)
 
 * --- wake one-shot ------------------------------------------------------------------------

@@ -296,3 +296,12 @@ rows.
     and without it at ff_cold (stress bench, schematic). Fix: the largest step is 5 ns
     instead of 20 ns, so the solver meets the burst's first edge from a short step. A run
     takes 28 s instead of 10 s.
+60. **The vbp decoupling capacitor was a noise source.** Attempt on the noise stretch (the
+    third, after entry 53's two): at ff_hot the bias block gave 52.5 fA/rtHz of the 207.2 at
+    the input, 34.7 of it from the 4 pF hv PMOS on vbp, whose 10 um fingers put the channel's
+    resistance in series with its gate (noise bench, drawn core extracted, 2026-12-23 22:58).
+    Fix: the vbp and vbnc capacitors are drawn as 2.5 um fingers of the same gate area, which
+    cuts that resistance 16-fold. Noise at ff_hot is 204.2 fA/rtHz, supply rejection at tt and
+    flatness at ss_hot are unchanged (206 nA/V, 1.45 dB with 20 samples). The stretch stays
+    out of reach: the feedback line itself gives about 180 fA/rtHz at ff_hot, its eight units
+    from 97.5 fA/rtHz at in down to 45 at fb, and the line is in the drawn core.
