@@ -15,6 +15,11 @@ XMK  fb   vbn  vss  vss  sg13_hv_nmos w=30u  l=1u    ng=3
 XMSP sd   sd   vdd  vdd  sg13_hv_pmos w=60u  l=0.5u  ng=6
 * bleed into fb, off in pd
 XMSB fb   vbp  sd   sd   sg13_hv_pmos w=4u   l=1u
+* drain held under vdd in pd
+* With no current through XMSP the drain floated to vdd while the clamp held xo at a V_T,
+* which left 3.30 V from drain to gate at ff_hot. fb sits a V_T above xo only in pd, so
+* this device passes tens of nA there and is off while active.
+XMSD sd   fb   xo   vss  sg13_hv_nmos w=1u   l=1u
 
 * --- power-down clamp ---------------------------------------------------------------------
 * xo clamp at pd entry

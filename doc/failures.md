@@ -305,3 +305,10 @@ rows.
     flatness at ss_hot are unchanged (206 nA/V, 1.45 dB with 20 samples). The stretch stays
     out of reach: the feedback line itself gives about 180 fA/rtHz at ff_hot, its eight units
     from 97.5 fA/rtHz at in down to 45 at fb, and the line is in the drawn core.
+61. **The loop follower's drain sat 3.30 V above its gate in power-down at ff_hot.** With no
+    current in the drain-drop diode its drain floated to 3.547 V while the power-down clamp
+    held xo at 0.249 V (stress bench, schematic, 2026-12-23 22:30, 3.2983 V). Fix: an hv NMOS
+    from the drain to xo with its gate on fb, which sits a V_T above xo only in power-down,
+    passes a few tens of nA there and holds the drain at 3.48 V (3.21 V across, stress bench
+    at ff_hot). It is off while active, and the power-down current is unchanged (3.09 uA at
+    ff_cold, supply bench, drawn core extracted).
