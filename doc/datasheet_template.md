@@ -206,8 +206,9 @@ load's current following the small lag of vbp and vbpc behind a vdd ripple, whic
 core's wiring sets. The row asks for at most 100 nA/V and is not met (section 11).
 
 The burst is three periods of 20 uA pp at 15 MHz on a 100 nA pp tone. A clamp in the loop
-follower keeps xo from running to vdd while the loop is saturated, so the follower's
-gate-source voltage stays within the 3.3 V rating, and the stress bench carries the same burst.
+follower keeps xo from running to vdd while the loop is saturated and pulls fb down with it, so
+the gates on xo and the feedback line's gate stay within the 3.3 V rating (section 10.2), and
+the stress bench carries the same burst.
 The recovery time runs from the burst's end to the last 15 MHz period outside 1 dB of the tone
 before the burst.
 
@@ -279,8 +280,9 @@ returned to vdd, the reference of the PMOS sources that use the line, and the ga
 add about 1.3 pF to it. The vbn capacitor XCF2 is returned to vss and carries the gates of 60
 N_u. vbpc has a light filter (XRF3, XCF3) of about 10 kohm and 0.15 pF, loaded by 100 cascode
 gates of 1.3 pF in all, with a corner near 10 MHz. It settles within 0.2 us and needs no wake
-bypass. XDP on vbpc and XDN on vbnc each add about 2 pF of hv gate oxide at the cascode gates of
-the core.
+bypass. XDPB on vbp, XDP on vbpc and XDN on vbnc each add about 4 pF of hv gate oxide, and
+XDB1 and XDB2 about 2 pF each on the buffer's lines. XDPB and XDN are drawn as 2.5 um fingers,
+because the channel resistance of 10 um fingers made them noise sources at 15 MHz.
 
 In power-down the mirrors stop from their NMOS side. XN1c then keeps the V_DS of XN1 below about
 1 V while its own drain is near vdd. The keeper XN1k, a subthreshold sink with its gate at
@@ -316,7 +318,17 @@ and it is off in power-down.
 
 At pd entry the clamp XCLX over XCLS sinks the decaying current of the core load and keeps xo
 within the rating. XCLS takes its gate from pd through XRPD (20 kohm), so that the step on xo
-does not kick the pd line seen by the lv hold in the core.
+does not kick the pd line seen by the lv hold in the core. In power-down XMSD, whose gate is fb,
+passes a few tens of nA from the follower's drain to xo, because with no current in XMSP that
+drain would float to vdd while xo sits a V_T above vss.
+
+In a transmit burst the input device turns off and the load drives xo toward vdd. The overload
+clamp senses xo through the PMOS diode XOVD and the comparator XOVP, whose gate is vbn, so it
+acts above vbn plus two V_SG. Its output ovg turns on XOVN, which sinks the load, and XOVF,
+which pulls fb down under xo. Without XOVF, fb followed xo to 1.45 V at 3.0 V and the gate
+divider lifted the feedback line's gate past 3.3 V where vctrl is highest. The capacitor XOVC
+kicks ovg from fb's edge, because xo rises faster than the sense path turns XOVN on. XOVK holds
+ovg at vss below the knee, and XOVS holds it there in power-down.
 
 ### 10.3 Replica loop
 
