@@ -210,9 +210,11 @@ the test or run that would fail if it came back.
    * - L10
      - THD at 200 nA pp is about -31 dBc at the slow corners, from the open loop.
      - lesser
-     - Not mended in this round; the model bench prints the split between the triode law and
-       the open loop.
-     - Stretch row ``thd_stretch`` at every corner and the model bench's HD2 split.
+     - Not mended. Runs that drive the line alone and the open loop alone place the cause in
+       the feedback line at 15 MHz, where its gate's quadrature current defeats the bootstrap
+       (failure 62), not in the open loop; the model's law term is the static law and misses
+       it. A wider follower and a split gate bootstrap were tried (failures 63 and 64).
+     - Stretch row ``thd_stretch`` at every corner, printed with its best figure.
    * - L11
      - |Zt| spans 2.8 dB from 10 to 20 MHz at ss_hot.
      - lesser

@@ -210,8 +210,8 @@ The runs in this section are `signoff sim` runs of the schematic, one bench at o
 
 The runs in this section were made on 2026-12-23 with the drawn core extracted and the rest
 schematic, unless stated otherwise. Entries 46 to 48 are the three recorded attempts on the
-supply-rejection row, 49 to 51 those on the flatness row, and 53 and 54 those on the stretch
-rows.
+supply-rejection row, 49 to 51 those on the flatness row, 53 and 60 those on the noise
+stretch, and 62 to 64 those on the THD stretch.
 
 46. **The load resistor returned to vdd.** Supply rejection was 719 nA/V at tt (psrr bench,
     10 to 20 MHz). The string from xo to vdd put 26 uA/V of ripple into xo, about 90 nA/V at the
@@ -312,3 +312,45 @@ rows.
     passes a few tens of nA there and holds the drain at 3.48 V (3.21 V across, stress bench
     at ff_hot). It is off while active, and the power-down current is unchanged (3.09 uA at
     ff_cold, supply bench, drawn core extracted).
+62. **The THD at the slow corners comes from the feedback line at 15 MHz, not the open loop.**
+    At 200 nA pp the all-schematic channel reads -34.96 dBc at ss_cold, -37.64 at ss_hot, -40.91
+    at tt and -39.88 at ff_hot (linearity bench, all schematic,
+    2026-12-23). These follow the extracted sign-off run of 2026-12-23 16:25 (-34.8,
+    -37.98, -39.96, -38.4). A deck with the same stimulus that records every signal-path device
+    gives -35.0 dBc of HD2 on both fb and out at ss_cold. When in is driven by a pure sine at
+    the same fb swing, with the loop closed only at DC, fb carries -45.8 dBc. With the line
+    replaced by eight linear resistors the closed loop gives -47.3 dBc. Driven alone at 0.1 V
+    with its gate at 0.543 of fb, the line's current carries -43.9 dBc of HD2 at 1.5 MHz, which
+    is the static law and the model's -43.8 dBc. At 15 MHz it carries -34.0 dBc (-38.1 at
+    ff_hot), and no alpha from 0.3 to 1.0 improves it by more than 3 dB. Cause: w RF C_G is near
+    5, so the gate's quadrature current is as large as the signal. The current along the channel
+    is then not uniform, and the bootstrap cancels the quadratic term only at low frequency. The
+    open loop's own HD2 is not reduced either, because the shunt loop's unity-gain frequency
+    (24.8 to 29.0 MHz, tia_loop bench, all schematic) sits at the second harmonic. The
+    open-loop devices nearest the edge are the core load's XMP1 (63 mV above V_DSAT at ss_cold)
+    and the follower's sink XMK (100 mV at ss_hot, 28 mV at ff_hot). The buffer cascode XMB1C
+    sits 35 mV (ss_cold) and 120 mV (ss_hot) inside triode but adds no HD2 at out. Giving the
+    core load 0.3 V more supply through ideal sources gained only 1.1 to 1.8 dB. With 0.4 V more
+    and a follower three times wider, out reached -38.0 dBc at ss_cold. Fix: none outside the
+    core reaches -40 dBc at ss_cold (entries 63 and 64).
+63. **A wider loop follower trades ss_hot against ff_hot.** With XMS at 81 um (ng = 9) in place
+    of 27 um, xo falls by about 0.13 V and the follower's gm rises by half. THD went from -34.96
+    to -37.28 dBc at ss_cold, from -37.64 to -43.03 at ss_hot and from -40.91 to -41.59 at tt,
+    but from -39.88 to -36.01 at ff_hot (linearity bench, all schematic, 2026-12-23). At
+    ff_hot the open loop's HD2 partly cancels the line's, so a cleaner open loop exposes the
+    line. Sinks of 60u/2u, 90u/3u, 18u/0.6u and 60u/1u for XMK moved ff_hot by 0.5 dB at most,
+    and an 18 um follower cost 3.4 dB at ss_cold. Not kept.
+64. **A split gate bootstrap cures the line but overstresses its gate.** This was a schematic
+    experiment on tia_rf, which is part of the drawn core, and it was not made. The first four
+    line devices were put on a gate at 0.27 of fb (3 units from fb, 8 to vss) and the last four
+    on a gate at 0.96 (7 units from fb). Each gate was fed from vctrl through its own 300 kohm,
+    with 2 fF from in to fb to restore the lead that the single gate gave. Alone, the line falls
+    to -49 dBc at 15 MHz at ss_cold and ff_hot. On the channel the THD is -42.10 dBc at ss_cold,
+    -42.32 at ss_hot, -43.40 at tt and -43.73 at ff_cold. At ff_hot it is -36.95, because the
+    open loop's HD2 (-38.7 dBc at fb with in driven, -41.8 with an ideal sink in place of XMK)
+    is no longer cancelled. The ac and tia_loop rows hold, with Zt at 15 MHz 0.907 to 1.085
+    Mohm, bandwidth at least 28.4 MHz, peaking at most 1.05 dB, nominal flatness 0.34 to 0.91 dB
+    and phase margin at least 63.6 deg. In the stress burst, however, the second gate follows fb
+    and reaches 3.763 V over vss at x_ss_hot_low (stress bench, schematic, 2026-12-23). Without the 2 fF, Zt
+    rose to 1.24 Mohm and peaking to 2.48 dB at ss_cold. The line cure needs a clamp on the
+    second gate, and ff_hot then needs a follower sink with more V_DS than fb's 0.47 V leaves.
