@@ -279,3 +279,24 @@ rows.
     fault's run in the sign-off of 2026-12-23 16:00), under the 2 dB limit. The same fault takes
     the flatness row to 1.91 dB at ss_hot and Zt at 15 MHz to 1.299 Mohm, so the fault is now
     aimed at the flatness row.
+58. **The first driver of the hold switch's gate pulled q1 down at the release.** The first cut
+    was an inverter on q1 whose PMOS gate was pulled back to q1 by a weak PMOS on vhg and whose
+    NMOS was on iref. At the release the NMOS pulled vhg down while the PMOS was still on, the
+    falling vhg kicked the PMOS gate to -0.5 V, and q1 fell to 0.47 V for about 1 us (wake
+    bench, ss_cold, schematic). Fix: both devices of the inverter take hg, which a 2.5 uA mirror
+    from vbp_r lifts and three hv NMOS diodes clamp, so they switch together and q1 supplies
+    only vhg's own charge.
+59. **Wider clamp diodes stopped the stress bench at ff_hot.** With the hg clamp drawn at 2 um
+    and a 5 uA mirror, ngspice stopped with a timestep too small at node in on the burst's
+    first edge at 30 us (stress bench, ff_hot, schematic). The clamp is nowhere near in, so this
+    is the solver trap of entry 52 with little margin left. Fix: 1 um diodes at 2.5 uA, which
+    run through at every corner. hg is 2.69 V at ff_hot, 0.12 V above q1, and 3.12 V at ss and
+    3.6 V.
+60. **Wake at ss_cold is 1.80 us, over its own 1.5 us target.** With the gate on vhg the hold
+    passes vhold to in at every corner (0.508 V at ss_cold against 0.398 V before), and wake
+    fell from 1.93 to 1.80 us (wake bench, ss_cold, extracted core). in still sits 0.10 V under
+    its working level of 0.61 V, because vhold is 0.51 V there. The stack's nA must also charge
+    the 500 fF at in, so vhold is still climbing at the release (0.45 V at 20 us, 0.51 V at
+    30 us), and the loop still saturates. With an ideal 0.61 V in place of vhold the same bench
+    gave 1.33 us (a diagnostic run, not a product change). Not fixed here: the remedy is a hold
+    level at in's working level, which belongs to the bias block's lines.
