@@ -163,7 +163,7 @@ Cw_vhold vhold vss 20f $ wire load (est.)
 * hg up, about 2.5 uA
 XHG    hgc    vbp_r  vdd    vdd    sg13_hv_pmos w=1u   l=2u
 XHGc   hg     vmid   hgc    hgc    sg13_hv_pmos w=1u   l=0.5u
-* hg clamp, under vdd - 0.3 V
+* hg clamp, 2.7 to 3.1 V at 3.6 V
 XHK1   hg     hg     hk1    vss    sg13_hv_nmos w=1u   l=1u
 XHK2   hk1    hk1    hk2    vss    sg13_hv_nmos w=1u   l=1u
 XHK3   hk2    hk2    vss    vss    sg13_hv_nmos w=1u   l=1u

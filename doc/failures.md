@@ -297,6 +297,6 @@ rows.
     fell from 1.93 to 1.80 us (wake bench, ss_cold, extracted core). in still sits 0.10 V under
     its working level of 0.61 V, because vhold is 0.51 V there. The stack's nA must also charge
     the 500 fF at in, so vhold is still climbing at the release (0.45 V at 20 us, 0.51 V at
-    30 us), and the loop still saturates. With an ideal 0.61 V in place of vhold the same bench
+    30 us, schematic), and the loop still saturates. With an ideal 0.61 V in place of vhold the same bench
     gave 1.33 us (a diagnostic run, not a product change). Not fixed here: the remedy is a hold
     level at in's working level, which belongs to the bias block's lines.
