@@ -354,3 +354,25 @@ stretch, and 62 to 64 those on the THD stretch.
     and reaches 3.763 V over vss at x_ss_hot_low (stress bench, schematic, 2026-12-23). Without the 2 fF, Zt
     rose to 1.24 Mohm and peaking to 2.48 dB at ss_cold. The line cure needs a clamp on the
     second gate, and ff_hot then needs a follower sink with more V_DS than fb's 0.47 V leaves.
+65. **The first driver of the hold switch's gate pulled q1 down at the release.** The first cut
+    was an inverter on q1 whose PMOS gate was pulled back to q1 by a weak PMOS on vhg and whose
+    NMOS was on iref. At the release the NMOS pulled vhg down while the PMOS was still on, the
+    falling vhg kicked the PMOS gate to -0.5 V, and q1 fell to 0.47 V for about 1 us (wake
+    bench, ss_cold, schematic). Fix: both devices of the inverter take hg, which a 2.5 uA mirror
+    from vbp_r lifts and three hv NMOS diodes clamp, so they switch together and q1 supplies
+    only vhg's own charge.
+66. **Wider clamp diodes stopped the stress bench at ff_hot.** With the hg clamp drawn at 2 um
+    and a 5 uA mirror, ngspice stopped with a timestep too small at node in on the burst's
+    first edge at 30 us (stress bench, ff_hot, schematic). The clamp is nowhere near in, so this
+    is the solver trap of entries 52 and 59 with little margin left. Fix: 1 um diodes at 2.5 uA, which
+    run through at every corner. hg is 2.69 V at ff_hot, 0.12 V above q1, and 3.12 V at ss and
+    3.6 V.
+67. **Wake at ss_cold is 1.80 us, over its own 1.5 us target.** With the gate on vhg the hold
+    passes vhold to in at every corner (0.508 V at ss_cold against 0.398 V before), and wake
+    fell from 1.93 to 1.80 us (wake bench, ss_cold, extracted core). in still sits 0.10 V under
+    its working level of 0.61 V, because vhold is 0.51 V there. The stack's nA must also charge
+    the 500 fF at in, so vhold is still climbing at the release (0.45 V at 20 us, 0.51 V at
+    30 us, schematic), and the loop still saturates. With an ideal 0.61 V in place of vhold the
+    same bench gave 1.33 us (a diagnostic run, not a product change). Not fixed: the remedy is
+    a hold level at in's working level that settles early in the power-down, which the
+    always-on stack's nA cannot give.
