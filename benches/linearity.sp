@@ -2,9 +2,9 @@ linearity: 15 MHz tone at the element, amplitude stepped; fundamental by Fourier
 * ------------------------------------------------------------------------------------------
 * linearity.sp: 1 dB point and THD in nine steps
 * ------------------------------------------------------------------------------------------
-* Each step runs 30 periods from the operating point, and the post script analyses the
-* last 20. The first 1 dB move counts in either direction, because the triode device
-* can expand before it clips.
+* Each step runs 20 periods from the operating point in 1 ns steps (67 a period), and the
+* post script analyses the last 10. The first 1 dB move counts in either direction,
+* because the triode device can expand before it clips.
 .include circuits/tia_channel.spice
 .param amp=20n
 
@@ -40,7 +40,7 @@ foreach k 0 1 2 3 4 5 6 7 8
   let apn = const.av[$k]
   alterparam amp = $&ampv
   reset
-  tran 0.5n 2u 0 0.5n
+  tran 1n 1.3334u 0 1n
   wrdata lin_{$k}.dat v(out)
   echo "$k $&apn" >> lin_amps.txt
   destroy all

@@ -62,9 +62,9 @@ ZT = 1e6            # ohm
 
 
 def write_lin(d, amps, dev_db, h2=0.01, h3=0.005, order=None, repeat=False, f_tone=F0,
-              seed=1):
-    """One record per step: 40 periods, the first 20 a start-up at 1.5x with a decaying
-    offset (the script must analyse only the last 20), gain = ZT * 10^(dev/20)."""
+              seed=1, settle=20):
+    """One record per step: 40 periods, the first `settle` a start-up at 1.5x with a
+    decaying offset (the script must analyse only the rest), gain = ZT * 10^(dev/20)."""
     order = order if order is not None else list(range(len(amps)))
     with open(os.path.join(d, "lin_amps.txt"), "w") as f:
         for idx in order:
@@ -74,7 +74,7 @@ def write_lin(d, amps, dev_db, h2=0.01, h3=0.005, order=None, repeat=False, f_to
         pk = ZT * 10 ** (dv / 20) * a * 1e-9 / 2
         w = 2 * np.pi * f_tone * t
         v = 1.2 + pk * (np.sin(w + 0.3) + h2 * np.sin(2 * w + 1.0) + h3 * np.sin(3 * w - 0.5))
-        start = t < 20 * T0
+        start = t < settle * T0
         v[start] = 1.2 + 1.5 * pk * np.sin(w[start] + 0.3) + 0.05 * np.exp(-t[start] / (3 * T0))
         if repeat:
             write_wrdata(os.path.join(d, f"lin_{idx}.dat"), t, v, 0.5 * v)
@@ -93,6 +93,17 @@ def test_lin_compression_known_point(tmp_path):
     assert v["ip1db_dir"] == -1
     assert v["zt0_kohm"] == pytest.approx(1000, rel=0.003)          # gain = peak / (pp/2)
     assert v["thd_dbc"] == pytest.approx(10 * math.log10(0.01 ** 2 + 0.005 ** 2), abs=0.1)
+
+
+def test_lin_reads_the_last_ten_periods(tmp_path):
+    # the bench's steps settle for 10 periods and the script reads the last 10 by default
+    dev = [0, 0, -0.1, -0.3, -0.6, -1.5, -4]
+    write_lin(tmp_path, AMPS, dev, settle=30)
+    rc, out, err = run_cli("linearity.py", tmp_path)
+    assert rc == 0, err
+    v = parse(out)
+    assert v["ip1db_na"] == pytest.approx(500 * 2 ** (0.4 / 0.9), rel=0.005)
+    assert v["zt0_kohm"] == pytest.approx(1000, rel=0.003)
 
 
 def test_lin_expansion_first(tmp_path):
