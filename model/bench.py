@@ -264,7 +264,7 @@ def tone(t, y, f0, periods, harmonic=1):
     return 2 * np.mean(samples * np.exp(-2j * math.pi * harmonic * f0 * grid))
 
 
-def read_swing(folder, periods=6):
+def read_swing(folder, periods=4):
     """Open-loop records at 15 MHz: [(fb peak, gain ratio)], [(fb peak, buffer ratio)],
     [(fb peak, HD2, HD3 at fb, complex)] and the small-signal gain."""
     amps = read_columns(os.path.join(folder, "swing_amps.txt"))

@@ -26,17 +26,17 @@ Vin   in   0    dc {in_v} sin({in_v + offset} {amp} 15meg)
 
 .control
 * fb amplitudes aimed at, in V, through the small-signal gain at 15 MHz
-compose av values 0.03 0.15 0.3 0.4 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 1.0 1.25 1.6
+compose av values 0.03 0.15 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.25 1.6
 echo "# index amplitude_mv offset_mv fb_shift_mv" > swing_amps.txt
 
-* 10 periods each, the last 6 read. The closed loop holds fb's mean at in's level, so in's DC
+* 8 periods each, the last 4 read. The closed loop holds fb's mean at in's level, so in's DC
 * is moved against the mean shift of fb, predicted from the last step as growing with the
 * square of the amplitude
 set shift = 0
 let first = const.av[0]/a15
 set previous = "$&first"
 set offset = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let ampv = const.av[$k]/a15
   let apm = ampv*1e3
   let open_shift = $shift + a_dc*$offset
@@ -44,8 +44,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam amp = $&ampv
   alterparam offset = $&offv
   reset
-  tran 0.5n 0.6667u 0 0.5n
-  meas tran fb_mean avg v(fb) from=0.2667u to=0.6667u
+  tran 1n 0.5334u 0 1n
+  meas tran fb_mean avg v(fb) from=0.2667u to=0.5334u
   let shiftv = fb_mean - fb_v
   let offm = offv*1e3
   let shm = shiftv*1e3

@@ -455,3 +455,26 @@ def test_main_records_missing_raw(no_simulator, tmp_path, capsys):
     no_simulator.setenv("SIGNOFF_NETLIST", EXTRACTED)
     assert bench.main(["--folder", str(folder), "--records"]) == 1
     assert "line_fb.raw: missing" in capsys.readouterr().err
+
+
+# --- swing records ------------------------------------------------------------------------
+def test_read_swing_reads_the_last_four_periods(tmp_path):
+    # 8 periods a step as swing.sp runs them, the first 4 a start-up at twice the gain
+    t = np.arange(8 * 400 + 1) / (400 * F_SIGNAL)
+    w = 2 * math.pi * F_SIGNAL
+    gains = [-200.0, -190.0, -170.0, -150.0]
+    lines = ["# index amplitude_mv offset_mv fb_shift_mv"]
+    for k, gain in enumerate(gains):
+        amplitude = 1e-3 * (k + 1)
+        vin = 0.55 + amplitude * np.sin(w * t)
+        scale = np.where(t < 4 / F_SIGNAL, 2 * gain, gain)
+        vfb = 0.55 + scale * amplitude * np.sin(w * t)
+        vout = 1.8 + 0.99 * (vfb - 0.55)
+        columns = np.column_stack([t, vin, t, vfb, t, vout])
+        np.savetxt(tmp_path / f"swing_{k}.dat", columns)
+        lines.append(f"{k} {amplitude * 1e3:g} 0 0")
+    (tmp_path / "swing_amps.txt").write_text("\n".join(lines) + "\n")
+    swing, swing_out, _, a_small = bench.read_swing(str(tmp_path))
+    assert a_small == pytest.approx(gains[0], rel=1e-3)
+    assert [ratio for _, ratio in swing] == pytest.approx([g / gains[0] for g in gains], rel=1e-3)
+    assert [ratio for _, ratio in swing_out] == pytest.approx([1.0] * 4, rel=1e-3)
