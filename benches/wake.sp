@@ -11,7 +11,8 @@ Vdd   vdd   0     PWL(0 0 10u {vdd})
 
 * --- element ------------------------------------------------------------------------------
 Vel   el    0     0
-Iel   el    in    dc 0 sin(0 100n 15meg 0)
+* tone from 29 us, a whole number of periods before the release
+Iel   el    in    dc 0 sin(0 100n 15meg 29u)
 Cel   in    el    150f
 Cpad  in    0     350f
 
@@ -27,11 +28,20 @@ Rpd   pds   pd    1k
 X1    in out iref pd vdd 0 tia_channel
 Cload out   0     2p
 
+* --- step pacer ---------------------------------------------------------------------------
+* Isolated from the channel. The truncation error of these two charges, in quadrature from
+* 29.9 us, holds the time step near 1.5 ns (at most 2.2 ns) in the release record, while the
+* ramp and power-down before it run in steps of up to 4 ns.
+Vpace1 pace1 0    dc 0 sin(0 1 20meg 29.9u)
+Cpace1 pace1 0    1p
+Vpace2 pace2 0    dc 0 sin(0 1 20meg 29.9u 0 90)
+Cpace2 pace2 0    1p
+
 * --- analysis -----------------------------------------------------------------------------
 .option reltol=1e-4 method=gear
 .save v(out) v(pd) v(x1.vctrl) v(in)
 .control
-tran 1n 36u 0 2n
+tran 1n 36u 0 4n
 * levels held in power-down
 meas tran vctrl_pd_v find v(x1.vctrl) at=29.9u
 meas tran in_pd_v find v(in) at=29.9u
