@@ -28,11 +28,20 @@ Rpd   pds   pd    1k
 X1    in out iref pd vdd 0 tia_channel
 Cload out   0     2p
 
+* --- step pacer ---------------------------------------------------------------------------
+* Isolated from the channel. The truncation error of these two charges, in quadrature from
+* 24.9 us, holds the time step near 1.5 ns (at most 2.2 ns) under the tone, while the
+* start-up before it runs in steps of up to 4 ns.
+Vpace1 pace1 0    dc 0 sin(0 1 20meg 24.9u)
+Cpace1 pace1 0    1p
+Vpace2 pace2 0    dc 0 sin(0 1 20meg 24.9u 0 90)
+Cpace2 pace2 0    1p
+
 * --- analysis -----------------------------------------------------------------------------
 .option reltol=1e-4 method=gear
 .save v(out) v(in) v(x1.fb) v(x1.xo) v(x1.vctrl) v(vdd)
 .control
-tran 0.5n 27u 0 2n
+tran 0.5n 27u 0 4n
 * operating levels before the tone
 meas tran vctrl_v find v(x1.vctrl) at=24u
 meas tran in_v find v(in) at=24u
