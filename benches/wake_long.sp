@@ -47,7 +47,8 @@ Cpace2 pace2 0    1p
 .control
 tran 1n 50u 0 4n
 
-* start: the operating point must be the settled active one
+* ngspice falls back to a transient operating point without an error, so the start is
+* checked: vctrl must hold within 10 mV through the active spell.
 meas tran vctrl_start_v find v(x1.vctrl) at=0
 meas tran vctrl_active_v find v(x1.vctrl) at=3.9u
 let start_drift = abs(vctrl_active_v - vctrl_start_v)
