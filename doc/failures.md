@@ -279,3 +279,17 @@ rows.
     fault's run in the sign-off of 2026-12-23 16:00), under the 2 dB limit. The same fault takes
     the flatness row to 1.91 dB at ss_hot and Zt at 15 MHz to 1.299 Mohm, so the fault is now
     aimed at the flatness row.
+58. **1 ns steps moved the THD figure.** With every linearity step at 1 ns, THD at 200 nA pp
+    read -38.14 dBc at ss_hot against -37.95 dBc with 0.25 ns steps and -37.98 dBc with the
+    former 0.5 ns steps (runs new_lin_ss_hot and try_lin_ref_ss_hot of 2026-12-23, extracted
+    core). The integration's error grows with frequency, so at 67 steps a period the harmonics
+    at 30 to 75 MHz lose more than the fundamental. Fix: the 200 nA step keeps 0.5 ns steps, and the gain steps run at
+    1 ns, where the gain reads about 0.15 % low at every amplitude alike.
+59. **4 ns steps read the wake tone low.** With the tone held off until just before the release
+    and a 4 ns largest step through the whole wake bench, the record ran in 4 ns steps (17 a
+    period) and the final amplitude read 201.8 mV pp against 206.5 mV (runs try_wake_t4_tt and
+    old_wake_tt of 2026-12-23, tt, extracted core). A period's peak-to-peak is read from the
+    samples, and a 4 ns step can miss each peak by 1.8 %. Fix: a step pacer, two isolated
+    20 MHz sines on 1 pF in quadrature from just before the release, whose truncation error
+    holds the step near 1.5 ns (at most 2.2 ns) in the record; the final amplitude then reads
+    206.9 mV pp.
