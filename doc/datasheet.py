@@ -29,7 +29,7 @@ from measure import common, linearity  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "doc", "datasheet_template.md")
 F0 = 15e6
-LINEARITY_PERIODS = 20
+LINEARITY_PERIODS = 10
 PLOT_SIZE = (7.0, 4.5)
 PLOT_DPI = 100
 PLOTS = ["zt_corners.png", "noise_density.png", "compression.png", "wake.png"]

@@ -211,7 +211,7 @@ and the runs shared the machine with other jobs, so a figure can move by a fifth
 | overload | tia | transient of 3.7 us from the operating point | 68 | 5 |
 | psrr | tia | two AC sweeps | 16 | 5 |
 | model | tia | block benches, 12 swing transients, the channel's noise and AC | 210 | 5 |
-| stress | tia_schematic | transient of 50 us from the supply ramp | 15 | 6 |
+| stress | tia_schematic | transient of 50 us from the supply ramp, 5 ns largest step | 28 | 6 |
 | saturation | tia_schematic | operating point | 3 | 6 |
 | reference | tia_schematic | three operating points | 7 | 6 |
 | replica_loop | tia_schematic | AC loop gain | 7 | 1 |
