@@ -166,7 +166,8 @@ coefficient at all.
 
 When pd is high, every mirror is turned off from its NMOS side, so no PMOS gate has to be
 pulled to vss and no path from vdd to vss conducts. The pd line drives NMOS gates only. in is
-held at vhold, near its active level, by an hv switch. xo is clamped a V_T above vss to keep the
+held at vhold, near its active level, by an hv switch whose gate line vhg the bias block lifts
+to about 2.1 to 2.6 V, so the switch passes vhold at every corner whatever the pd swing. xo is clamped a V_T above vss to keep the
 loop follower off and fb at the level of in, and a clamp at the follower sinks the load's
 decaying current when pd rises, which keeps xo below 3.3 V. The replica OTA is off and vctrl is
 held on its filter capacitor near the feedback device's turn-on point, well below vdd. The nodes
@@ -188,7 +189,7 @@ release.
 
 Figure 4 shows the wake bench's record at {{wake_corner}}, the slowest corner, from the sign-off
 run of {{run}} ({{netlist}}), with pd above and out below. The release is dotted and the end of the wake time is dashed. The element carries
-200 nA pp at 15 MHz throughout.
+200 nA pp at 15 MHz from 1 us before the release.
 
 ![Figure 4: wake after power-down](wake.png)
 
@@ -306,6 +307,13 @@ of the one-shot and of the bypass gate bpn are listed in the following table.
 | XPB, XNBk | a small PMOS diode pulls bpn up to vdd - 0.55 to 0.6 V, and the keeper sink XNBk (gate at vhold) sets its current. The NMOS drain on bpn therefore never sees vdd. |
 | XNBc, XNB1, XNB2 | a 40 uA sink pulls bpn down while x is high |
 | XPK1 to XPK3 | three PMOS diodes from vdd hold bpn at vdd - 2.3 to 2.6 V, which keeps the gate-bulk voltage of the bypass switch XPS1 within its rating |
+
+The hold switch's gate line vhg comes from a small inverter (XHS, XHD) supplied from the
+stack's node q1, which sits one PMOS diode under vdd (2.1 to 2.6 V). Its input hg is lifted by
+a 2.5 uA mirror from vbp_r under a vmid cascode (XHG, XHGc), clamped by three NMOS diodes (XHK1
+to XHK3) and pulled to vss by XHP on pd. While active hg is high and vhg is at vss; in
+power-down the mirror stops, XHP pulls hg down and vhg rises to q1. Nothing in this block draws
+current in power-down, and q1 supplies only the charge of vhg.
 
 ### 10.2 Loop follower
 
