@@ -120,8 +120,12 @@ with the open loop's describing function at 15 MHz, and the loop's balance is so
 amplitude at each current. The model's 1 dB point reads 13 to 21 % above the transistors' at tt
 and the fast corners, because the closed loop feeds fb's harmonics back to in and the
 describing function leaves them out. At the slow corners (3.0 V), whose open loop compresses
-at a smaller fb swing, the two agree within 1 %. The model's THD adds the law's harmonics to the open loop's, each cut by the loop at
-its own frequency.
+at a smaller fb swing, the two agree within 1 %. The model's THD adds the law's harmonics to
+the open loop's, each cut by the loop at its own frequency. The law is the static one, and it
+leaves out the line's own distortion at 15 MHz, where the gate's quadrature current is as large
+as the signal and the bootstrap no longer cancels the quadratic term along the channel. Driven
+alone at 15 MHz the line gives about -34 dBc of HD2 at ss_cold against the static law's
+-43.8 dBc, and that sets the transistors' THD at the slow corners.
 
 Figure 2 shows the input-referred noise density at {{noise_corner}}, the corner with the highest
 noise average, from {{model_run}}. The transistors' curve is the channel's .noise
