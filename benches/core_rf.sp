@@ -16,8 +16,8 @@ Vpd   pd    0     0
 Iin   0     in    dc 0
 
 * --- core under test ----------------------------------------------------------------------
-XB    iref pd vbp vbpc vbn vbnc vhold vhg vbpb vbpcb vdd 0 tia_bias
-XC    in xo fb vctrl vctrl vbp vbpc vbn vbnc vhold vhg pd vdd 0 tia_core
+XB    iref pd vbp vbpc vbn vbnc vhold vbpb vbpcb vdd 0 tia_bias
+XC    in xo fb vctrl vctrl vbp vbpc vbn vbnc vhold pd vdd 0 tia_core
 XS    xo fb vbp vbn pd vdd 0 tia_sf
 
 * --- analysis -----------------------------------------------------------------------------

@@ -9,8 +9,8 @@ replica_loop: return ratio of the replica loop, broken at vctrl
 * Wired as tia_channel, except that the core's OTA output vo reaches vctrl through the
 * probe Vi. A test keeps the two wirings equal.
 .subckt tia_channel_lr in out iref pd vdd vss vctrl vo
-XBIAS iref pd vbp vbpc vbn vbnc vhold vhg vbpb vbpcb vdd vss tia_bias
-XCORE in xo fb vctrl vo vbp vbpc vbn vbnc vhold vhg pd vdd vss tia_core
+XBIAS iref pd vbp vbpc vbn vbnc vhold vbpb vbpcb vdd vss tia_bias
+XCORE in xo fb vctrl vo vbp vbpc vbn vbnc vhold pd vdd vss tia_core
 XSF   xo fb vbp vbn pd vdd vss tia_sf
 XBUF  fb out vbpb vbpcb vdd vss tia_buf
 .ends tia_channel_lr

@@ -42,9 +42,8 @@ Cload out   0     2p
 * about 1300. measure/stress.py --update-deck rewrites the list from the netlists.
 * begin save list (written by measure/stress.py --update-deck)
 .save v(el) v(in) v(iref) v(out) v(pd) v(pds) v(vdd) v(x1.fb) v(x1.vbn) v(x1.vbnc) v(x1.vbp)
-+ v(x1.vbpb) v(x1.vbpc) v(x1.vbpcb) v(x1.vctrl) v(x1.vhg) v(x1.vhold) v(x1.xbias.bpn)
-+ v(x1.xbias.hg) v(x1.xbias.hgc) v(x1.xbias.hk1) v(x1.xbias.hk2) v(x1.xbias.k1) v(x1.xbias.k2)
-+ v(x1.xbias.kt) v(x1.xbias.kx1) v(x1.xbias.kx2) v(x1.xbias.n0c) v(x1.xbias.n1c)
++ v(x1.vbpb) v(x1.vbpc) v(x1.vbpcb) v(x1.vctrl) v(x1.vhold) v(x1.xbias.bpn) v(x1.xbias.k1)
++ v(x1.xbias.k2) v(x1.xbias.kt) v(x1.xbias.kx1) v(x1.xbias.kx2) v(x1.xbias.n0c) v(x1.xbias.n1c)
 + v(x1.xbias.n2c) v(x1.xbias.n2d) v(x1.xbias.n3c) v(x1.xbias.n4c) v(x1.xbias.n4m)
 + v(x1.xbias.nb1) v(x1.xbias.nb2) v(x1.xbias.ntc) v(x1.xbias.nxc) v(x1.xbias.q1) v(x1.xbias.qh)
 + v(x1.xbias.t) v(x1.xbias.vbn_r) v(x1.xbias.vbnc_r) v(x1.xbias.vbp_r) v(x1.xbias.vbpc_r)

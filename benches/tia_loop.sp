@@ -9,8 +9,8 @@ tia_loop: return ratio of the shunt loop, broken at fb
 * Wired as tia_channel, except that the loop follower drives fbs and the probe Vi joins fbs
 * to fb, so the bias does not move. A test keeps the two wirings equal.
 .subckt tia_channel_lb in out iref pd vdd vss fb fbs
-XBIAS iref pd vbp vbpc vbn vbnc vhold vhg vbpb vbpcb vdd vss tia_bias
-XCORE in xo fb vctrl vctrl vbp vbpc vbn vbnc vhold vhg pd vdd vss tia_core
+XBIAS iref pd vbp vbpc vbn vbnc vhold vbpb vbpcb vdd vss tia_bias
+XCORE in xo fb vctrl vctrl vbp vbpc vbn vbnc vhold pd vdd vss tia_core
 XSF   xo fbs vbp vbn pd vdd vss tia_sf
 XBUF  fb out vbpb vbpcb vdd vss tia_buf
 .ends tia_channel_lb

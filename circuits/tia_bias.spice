@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * tia_bias.spice: reference mirrors, filtered gate lines, wake one-shot
 * ------------------------------------------------------------------------------------------
-.subckt tia_bias iref pd vbp vbpc vbn vbnc vhold vhg vbpb vbpcb vdd vss
+.subckt tia_bias iref pd vbp vbpc vbn vbnc vhold vbpb vbpcb vdd vss
 
 * --- always-on stack ----------------------------------------------------------------------
 * hv PMOS diodes, own wells
@@ -156,22 +156,4 @@ Cw_t t vss 2f $ wire load (est.)
 Cw_x x vss 5f $ wire load (est.)
 Cw_bpn bpn vss 5f $ wire load (est.)
 Cw_vhold vhold vss 20f $ wire load (est.)
-
-* --- hold switch gate ---------------------------------------------------------------------
-* vhg is q1 in pd and vss while active, so the hold switch's gate clears the 1.2 V pd swing
-* and stays within 2.7 V of vss at 3.6 V. hg, its clamped inverse, is up only while the
-* mirrors run, so power-down draws no current here.
-* hg up, about 2.5 uA
-XHG    hgc    vbp_r  vdd    vdd    sg13_hv_pmos w=1u   l=2u
-XHGc   hg     vmid   hgc    hgc    sg13_hv_pmos w=1u   l=0.5u
-* hg clamp, 2.7 to 3.1 V at 3.6 V
-XHK1   hg     hg     hk1    vss    sg13_hv_nmos w=1u   l=1u
-XHK2   hk1    hk1    hk2    vss    sg13_hv_nmos w=1u   l=1u
-XHK3   hk2    hk2    vss    vss    sg13_hv_nmos w=1u   l=1u
-XHP    hg     pd     vss    vss    sg13_hv_nmos w=1u   l=0.6u
-* inverter on q1, PMOS well at q1
-XHS    vhg    hg     q1     q1     sg13_hv_pmos w=1u   l=0.5u
-XHD    vhg    hg     vss    vss    sg13_hv_nmos w=1u   l=0.6u
-Cw_hg hg vss 2f $ wire load (est.)
-Cw_vhg vhg vss 20f $ wire load (est.)
 .ends tia_bias

@@ -5,8 +5,8 @@
 .include circuits/tia_rf.spice
 .include circuits/tia_replica.spice
 
-.subckt tia_core in xo fb vctrl vo vbp vbpc vbn vbnc vhold vhg pd vdd vss
-XCS  in   xo   vbp  vbpc vbnc vhold vhg pd vdd vss tia_cs
+.subckt tia_core in xo fb vctrl vo vbp vbpc vbn vbnc vhold pd vdd vss
+XCS  in   xo   vbp  vbpc vbnc vhold pd vdd vss tia_cs
 XRF  in   fb   vctrl vss tia_rf
 XREP vctrl vo  vbp  vbn  pd   vdd  vss tia_replica
 .ends tia_core

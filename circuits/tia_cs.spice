@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * tia_cs.spice: cascoded common-source core stage
 * ------------------------------------------------------------------------------------------
-.subckt tia_cs in xo vbp vbpc vbnc vhold vhg pd vdd vss
+.subckt tia_cs in xo vbp vbpc vbnc vhold pd vdd vss
 
 * --- input and cascode --------------------------------------------------------------------
 * lv for gm per capacitance
@@ -40,7 +40,6 @@ XCX  xo   vss  cap_cmim w=16u l=16u
 XMXC xo   xo   xc   vss  sg13_hv_nmos w=1u   l=1u
 XMXS xc   pd   vss  vss  sg13_hv_nmos w=1u   l=0.6u
 * in held at vhold in pd
-* The gate is on vhg, about 2 to 2.7 V in pd, because from the 1.08 V pd the switch held in
-* 0.21 V under its working level at ss_cold.
-XMH  in   vhg  vhold vss sg13_hv_nmos w=0.3u l=0.6u
+* The switch is hv so that kicks on the 1.32 V pd line are harmless.
+XMH  in   pd   vhold vss sg13_hv_nmos w=0.3u l=0.6u
 .ends tia_cs

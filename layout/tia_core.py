@@ -440,7 +440,10 @@ def draw_tia_cs(kit):
     rect(cell, METAL2, 0.2, 2.0, 1.2, TOP + 1)                 # xo
     rect(cell, METAL2, 1.5, 5.55, 2.0, TOP + 1)                # pd
     rect(cell, METAL2, 1.5, TOP, 2.5, TOP + 1)
-    rect(cell, METAL2, 42.2, 3.2, 42.6, TOP + 1)               # vhg
+    rect(cell, METAL1, 1.5, 33.6, 42.6, 33.9)
+    via1(cell, 1.75, 33.75)
+    via1(cell, 42.4, 33.75)
+    rect(cell, METAL2, 42.2, 3.2, 42.6, 33.9)
     via1(cell, 8.95, 33.2)                                     # vbpc
     rect(cell, METAL2, 8.2, TOP, 9.2, TOP + 1)
     rect(cell, METAL2, 19.5, ROW3 + 9.8, 21.5, TOP + 1)        # vdd
@@ -456,7 +459,7 @@ def draw_tia_cs(kit):
     rect(cell, METAL2, 43.0, 0.2, 44.0, 1.2)
 
     for name, x in (("xo", 0.7), ("pd", 2.0), ("vbpc", 8.7), ("vdd", 20.5), ("vbp", 38.3),
-                    ("vbnc", 39.5), ("vss", 40.9), ("vhg", 42.4), ("vhold", 43.5)):
+                    ("vbnc", 39.5), ("vss", 40.9), ("vhold", 43.5)):
         label(cell, name, METAL2, x, TOP + 0.5)
     label(cell, "in", METAL2, 43.5, 0.7)
     return cell
@@ -1273,8 +1276,8 @@ def draw_tia_core(kit):
         "in": (43.5, CS_Y + 0.7), "xo": (0.7, cs_pad_y), "fb": (RF_X + 12.5, RF_Y + 29.6),
         "vctrl": (51.2, pad_y), "vo": (59.11, pad_y), "vbp": (38.3, cs_pad_y),
         "vbpc": (8.7, cs_pad_y), "vbn": (10.66, pad_y), "vbnc": (39.55, cs_pad_y),
-        "vhold": (43.5, cs_pad_y), "vhg": (42.4, cs_pad_y), "pd": (2.0, cs_pad_y),
-        "vdd": (20.5, cs_pad_y), "vss": (40.9, cs_pad_y),
+        "vhold": (43.5, cs_pad_y), "pd": (2.0, cs_pad_y), "vdd": (20.5, cs_pad_y),
+        "vss": (40.9, cs_pad_y),
     }
     for name, (x, y) in ports.items():
         rect(top, METAL2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)

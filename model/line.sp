@@ -12,8 +12,8 @@ Rsrc  iref 0    10meg
 Csrc  iref 0    1p
 Vpd   pds  0    0
 Rpd   pds  pd   1k
-XBIAS iref pd   vbp  vbpc vbn  vbnc vhold vhg vbpb vbpcb vdd 0 tia_bias
-XCORE in   xo   fb   vctrl vctrl vbp vbpc vbn vbnc vhold vhg pd vdd 0 tia_core
+XBIAS iref pd   vbp  vbpc vbn  vbnc vhold vbpb vbpcb vdd 0 tia_bias
+XCORE in   xo   fb   vctrl vctrl vbp vbpc vbn vbnc vhold pd vdd 0 tia_core
 XSF   xo   fb   vbp  vbn  pd   vdd  0    tia_sf
 XBUF  fb   out  vbpb vbpcb vdd 0    tia_buf
 Cload out  0    2p

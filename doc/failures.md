@@ -391,3 +391,14 @@ stretch, and 62 to 64 those on the THD stretch.
     20 MHz sines on 1 pF in quadrature from just before the release, whose truncation error
     holds the step near 1.5 ns (at most 2.2 ns) in the record; the final amplitude then reads
     206.9 mV pp.
+70. **The hold gate's inverter on q1 stopped the channel's operating point from converging.**
+    With the driver of entries 65 to 67 in the bias block, the model bench's operating point
+    at ss_hot fell back to ngspice's transient operating point, which left in 0.4 mV off. The
+    open loop of the swing deck turned that into 0.1 V at fb, its servo ran away, and the
+    model bench stopped at four corners (clean-clone CI run of 2026-12-24 00:21). Runs of the
+    operating point with each part of the driver removed in turn placed the cause in the
+    inverter's PMOS, whose well sits at q1, the always-on stack's nA node; with the well at
+    vdd the point converged, but hg at vss in power-down would then put 3.6 V from its gate to
+    its well. The driver and the vhg port were taken out again, and the wake at ss_cold is
+    1.93 us, 3 % inside the locked 2 us. A hold gate line from a stiffer level than q1 is the
+    next step.
