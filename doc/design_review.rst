@@ -262,13 +262,12 @@ the test or run that would fail if it came back.
      - The wake at ss_cold grew to 1.93 us against the locked 2 us, because the hold switch on
        in, driven from the 1.2 V pd, held in 0.21 V under its working level.
      - serious
-     - The switch's gate is on its own line vhg, which the bias block lifts to the always-on
-       stack's q1 (2.1 to 2.6 V) in power-down with no static current, so in is held at vhold
-       at every corner. Wake at ss_cold is 1.80 us; the 1.5 us target is missed because vhold
-       itself sits 0.1 V under in's working level and settles slowly on the stack's nA
-       (failures 65 to 67).
-     - Rows ``wake`` and ``wake_after_active`` at every corner in ``signoff/tia.toml``; the
-       hold gate's devices in row ``stress_hv``.
+     - Not mended. A gate line lifted to the always-on stack's q1 in power-down held in at
+       vhold at every corner and cut the wake at ss_cold to 1.73 to 1.80 us, but its inverter
+       on q1 stopped the channel's operating point from converging, so it was taken out
+       (failures 65 to 67 and 70). vhold itself sits 0.1 V under in's working level at
+       ss_cold, so the 1.5 us target needs a stiffer hold level as well.
+     - Rows ``wake`` and ``wake_after_active`` at every corner in ``signoff/tia.toml``.
    * - R20
      - The strip beside tia_core (3,878 um2) cannot hold the bias block's, loop follower's and
        buffer's 5.5 pF of MIM and 13.2 pF of hv gate decoupling with their devices.

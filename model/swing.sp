@@ -31,16 +31,19 @@ echo "# index amplitude_mv offset_mv fb_shift_mv" > swing_amps.txt
 
 * 8 periods each, the last 4 read. The closed loop holds fb's mean at in's level, so in's DC
 * is moved against the mean shift of fb, predicted from the last step as growing with the
-* square of the amplitude
+* square of the amplitude. The first step's shift is taken as the operating point's own
+* offset and held apart from that growth, because a transient operating point can leave in
+* a fraction of a mV off, which the open loop turns into a shift of 0.1 V.
 set shift = 0
 let first = const.av[0]/a15
 set previous = "$&first"
 set offset = 0
+let dc_shift = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let ampv = const.av[$k]/a15
   let apm = ampv*1e3
   let open_shift = $shift + a_dc*$offset
-  let offv = open_shift*(ampv/$previous)^2/a_dc
+  let offv = (dc_shift + (open_shift - dc_shift)*(ampv/$previous)^2)/a_dc
   alterparam amp = $&ampv
   alterparam offset = $&offv
   reset
@@ -51,6 +54,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let shm = shiftv*1e3
   wrdata swing_{$k}.dat v(in) v(fb) v(out)
   echo "$k $&apm $&offm $&shm" >> swing_amps.txt
+  if $k = 0
+    let dc_shift = shiftv
+  end
   set shift = "$&shiftv"
   set offset = "$&offv"
   set previous = "$&ampv"

@@ -170,8 +170,9 @@ coefficient at all.
 
 When pd is high, every mirror is turned off from its NMOS side, so no PMOS gate has to be
 pulled to vss and no path from vdd to vss conducts. The pd line drives NMOS gates only. in is
-held at vhold, near its active level, by an hv switch whose gate line vhg the bias block lifts
-to about 2.1 to 2.6 V, so the switch passes vhold at every corner whatever the pd swing. xo is clamped a V_T above vss to keep the
+held at vhold, near its active level, by an hv switch on pd. At vlogic = 1.08 V the switch
+passes only about 0.40 V, so in sits 0.2 V under its working level at ss_cold, which sets the
+wake there. xo is clamped a V_T above vss to keep the
 loop follower off and fb at the level of in, and a clamp at the follower sinks the load's
 decaying current when pd rises, which keeps xo below 3.3 V. The replica OTA is off and vctrl is
 held on its filter capacitor near the feedback device's turn-on point, well below vdd. The nodes
@@ -312,13 +313,6 @@ of the one-shot and of the bypass gate bpn are listed in the following table.
 | XNBc, XNB1, XNB2 | a 40 uA sink pulls bpn down while x is high |
 | XPK1 to XPK3 | three PMOS diodes from vdd hold bpn at vdd - 2.3 to 2.6 V, which keeps the gate-bulk voltage of the bypass switch XPS1 within its rating |
 
-The hold switch's gate line vhg comes from a small inverter (XHS, XHD) supplied from the
-stack's node q1, which sits one PMOS diode under vdd (2.1 to 2.6 V). Its input hg is lifted by
-a 2.5 uA mirror from vbp_r under a vmid cascode (XHG, XHGc), clamped by three NMOS diodes (XHK1
-to XHK3) and pulled to vss by XHP on pd. While active hg is high and vhg is at vss; in
-power-down the mirror stops, XHP pulls hg down and vhg rises to q1. Nothing in this block draws
-current in power-down, and q1 supplies only the charge of vhg.
-
 ### 10.2 Loop follower
 
 XMS follows xo onto fb with its current from XMK on vbn. Its gm of about 2 mS puts the
@@ -330,17 +324,16 @@ and it is off in power-down.
 
 At pd entry the clamp XCLX over XCLS sinks the decaying current of the core load and keeps xo
 within the rating. XCLS takes its gate from pd through XRPD (20 kohm), so that the step on xo
-does not kick the pd line seen by the lv hold in the core. In power-down XMSD, whose gate is fb,
-passes a few tens of nA from the follower's drain to xo, because with no current in XMSP that
-drain would float to vdd while xo sits a V_T above vss.
+does not kick the pd line seen by the lv hold in the core.
 
 In a transmit burst the input device turns off and the load drives xo toward vdd. The overload
-clamp senses xo through the PMOS diode XOVD and the comparator XOVP, whose gate is vbn, so it
-acts above vbn plus two V_SG. Its output ovg turns on XOVN, which sinks the load, and XOVF,
-which pulls fb down under xo. Without XOVF, fb followed xo to 1.45 V at 3.0 V and the gate
-divider lifted the feedback line's gate past 3.3 V where vctrl is highest. The capacitor XOVC
-kicks ovg from fb's edge, because xo rises faster than the sense path turns XOVN on. XOVK holds
-ovg at vss below the knee, and XOVS holds it there in power-down.
+clamp senses xo through the diode XOVD and the comparator XOVP, whose gate is vbn, so it acts
+above vbn + V_GS + V_SG. Its output ovg turns on XOVN, which sinks the load, and XOVF, which
+pulls fb down under xo. At 3.0 V the knee sits near the rail, and without XOVF fb followed xo to
+1.45 V, where the gate divider lifted the feedback line's gate past 3.3 V at the corner where
+vctrl is highest. The 150 fF capacitor XOVC kicks ovg from fb's edge, because xo rises faster
+than the sense path turns XOVN and XOVF on. XOVK holds ovg at vss below the knee, and XOVS holds
+it there in power-down.
 
 ### 10.3 Replica loop
 

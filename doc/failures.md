@@ -283,14 +283,15 @@ stretch, and 62 to 64 those on the THD stretch.
     At 3.0 V the load, not the clamp, stopped xo at 2.83 V, because the clamp's knee (vbn, an
     NMOS sense diode with 0.4 V of body effect and the comparator's V_SG) sat at the rail. fb
     followed to 1.45 V and the divider lifted the gate 0.53 V above vctrl's 2.77 V (stress
-    bench, schematic, 2026-12-23 22:16). A sink from fb on the comparator's output alone
-    gained 4 mV, because that output rose only to 0.84 V. Fix: the sense diode is an hv PMOS
-    in its own well, which brings the knee under the rail at 3.0 V, and an hv NMOS on the
-    comparator's output sinks fb (10 um), so fb peaks at 1.35 V and the gate at 3.276 V. The
-    stress row holds at every corner and the crossing (3.298 V worst, ff_hot, the loop
-    follower's drain to gate in power-down, as before), and overload recovery is 0.2 us at
-    every corner (extracted core), against 0.133 us before, because the sink holds fb down for
-    one more period after the burst.
+    bench, schematic, 2026-12-23 22:16). A 10 um sink from fb on the comparator's output alone
+    gained 4 mV, because that output rose only to 0.84 V. An hv PMOS sense diode in its own
+    well brought the knee under the rail (3.276 V with the sink), but it left the node
+    between the diode and the comparator without a DC path, and the model bench's open-loop
+    operating points then fell back to ngspice's transient one (clean-clone CI run of
+    2026-12-24 00:21). Fix: the NMOS sense diode stays, the fb sink is 20 um and the kick
+    capacitor from fb to the comparator's output grows from 6 um to 10 um a side, so the
+    burst's first edge turns the sink on. The gate peaks at 3.264 V at the crossing (stress
+    bench, schematic), and overload recovery is 0.133 us at ss_cold (extracted core).
 59. **The stress bench stopped with a timestep too small before the burst.** With a few fF
     of estimated wiring on the clamp's nodes the run stopped 11 ns before the burst at ff_hot,
     and without it at ff_cold (stress bench, schematic). Fix: the largest step is 5 ns
@@ -305,13 +306,14 @@ stretch, and 62 to 64 those on the THD stretch.
     flatness at ss_hot are unchanged (206 nA/V, 1.45 dB with 20 samples). The stretch stays
     out of reach: the feedback line itself gives about 180 fA/rtHz at ff_hot, its eight units
     from 97.5 fA/rtHz at in down to 45 at fb, and the line is in the drawn core.
-61. **The loop follower's drain sat 3.30 V above its gate in power-down at ff_hot.** With no
-    current in the drain-drop diode its drain floated to 3.547 V while the power-down clamp
-    held xo at 0.249 V (stress bench, schematic, 2026-12-23 22:30, 3.2983 V). Fix: an hv NMOS
-    from the drain to xo with its gate on fb, which sits a V_T above xo only in power-down,
-    passes a few tens of nA there and holds the drain at 3.48 V (3.21 V across, stress bench
-    at ff_hot). It is off while active, and the power-down current is unchanged (3.09 uA at
-    ff_cold, supply bench, drawn core extracted).
+61. **The loop follower's drain sits 3.30 V above its gate in power-down at ff_hot.** With no
+    current in the drain-drop diode its drain floats to 3.547 V while the power-down clamp
+    holds xo at 0.249 V (stress bench, schematic, 2026-12-23 22:30, 3.2983 V, under the row's
+    3.3 V). Tried: an hv NMOS from the drain to xo with its gate on fb, which passed a few tens
+    of nA in power-down only and cut the figure to 3.21 V, but it stopped the channel's
+    operating point from converging (the clean-clone CI run of 2026-12-24 00:21 fell back to
+    ngspice's transient operating point on eight benches). It was taken out, and the margin
+    stays as it was.
 62. **The THD at the slow corners comes from the feedback line at 15 MHz, not the open loop.**
     At 200 nA pp the all-schematic channel reads -34.96 dBc at ss_cold, -37.64 at ss_hot, -40.91
     at tt and -39.88 at ff_hot (linearity bench, all schematic,
@@ -402,3 +404,13 @@ stretch, and 62 to 64 those on the THD stretch.
     its well. The driver and the vhg port were taken out again, and the wake at ss_cold is
     1.93 us, 3 % inside the locked 2 us. A hold gate line from a stiffer level than q1 is the
     next step.
+71. **The swing servo ran away from a transient operating point.** The servo predicted in's
+    DC correction from the last step as growing with the square of the amplitude, so an
+    operating-point offset of 99 mV at fb on the first step (ss_hot, a transient operating
+    point) became a 10 mV correction on the second and clipped fb (model bench, 2026-12-24
+    00:26). Fix: the first step's shift is held apart as the operating point's own offset.
+    With the shorter swing deck of entry 68's change, the residual at ss_cold stays within
+    3.4 mV up to the 0.5 V fb target and reaches -160 mV at the 0.6 V target, where fb starts
+    to clip, then 33 to 115 mV on the clipped steps (model bench, ss_cold, 2026-12-24 00:48).
+    The dynamic range there is 55.4 dB against 54.7 dB in the sign-off run of 2026-12-23
+    06:58, with the 16-step deck.
