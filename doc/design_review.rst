@@ -194,9 +194,9 @@ the test or run that would fail if it came back.
      - A 20 uA pp burst of three periods at 15 MHz took xo to 3.32 V at ff_hot, over the
        gate-bulk rating of the gates on xo.
      - serious
-     - A clamp in the loop follower block sinks xo to vss above vbn plus two V_SG, kicked from
+     - A clamp in the loop follower block sinks xo to vss above vbn + V_GS + V_SG, kicked from
        fb, and pulls fb down with it, so the feedback line's gate stays under 3.3 V where vctrl
-       is highest; the stress bench carries the burst.
+       is highest (failure 58); the stress bench carries the burst.
      - Row ``overload`` (recovery within 0.5 us) at every corner in ``signoff/tia.toml``; row
        ``stress_hv`` with the burst in ``signoff/tia_schematic.toml`` at every corner and the
        x_ss_hot_low crossing.
