@@ -32,7 +32,7 @@ The channel `tia_channel` has the ports listed in the following table.
 | port | direction | function |
 |---|---|---|
 | in | input | element bottom electrode; its DC is set inside, the element bias is the bench's |
-| out | output | buffer output, drives 2 pF; DC 1.709 V (ff_hot) to 2.002 V (ss_cold) in the ac bench of the run of 2026-12-23 06:58, extracted core |
+| out | output | buffer output, drives 2 pF; DC 1.703 V (ff_hot) to 1.998 V (ss_cold) in the ac bench of the sign-off run of 2026-12-24 01:03, extracted core |
 | iref | input | 20 uA into the pin |
 | pd | input | power-down, active high, 1.2 V logic |
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V |
@@ -52,54 +52,59 @@ schematic. The table is written by doc/results_table.py from the sign-off run na
 
 | row | limit | at tt | worst (where) | status | source |
 |---|---|---|---|---|---|
-| function_typical | 0.75 to 1.3 Mohm | 1.07 | 1.07 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| function | 0.75 to 1.3 Mohm | 1.07 | 0.9515 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| transimpedance | 0.75 to 1.3 Mohm | - | 0.9052 (ff_cold sample 18) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| bandwidth | >= 18 MHz | - | 20.32 (ss_hot sample 9) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| peaking | <= 2 dB | 1.249 | 1.249 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| tia_loop_stability | >= 45 deg | 65.95 | 65.95 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| replica_loop_stability | >= 50 deg | 88.59 | 70.13 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| noise | <= 300 fA/rtHz | 188.7 | 211.6 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| noise_stretch | <= 200 fA/rtHz | 188.7 | 211.6 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| compression | >= 400 nA pp | 1155 | 821.8 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| thd_stretch | <= -40 dBc | -40.08 | -30.07 (ss_cold) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| dynamic_range | >= 40 dB | 57.61 | 53.14 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| model_agreement | <= 1.5 dB | 0.1263 | 0.2216 (ss_cold) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| supply_active | <= 4.5 mA | 3.267 | 3.267 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| supply_powerdown | <= 5 uA | 1.371 | 2.038 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| wake | <= 2 us | 0.9333 | 1.467 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| wake_after_active | <= 2 us | 0.4667 | 0.7333 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
-| stress_hv | <= 3.3 V | 3.015 | 3.27 (ff_cold) | met | schematic, signoff run of 2026-12-23 06:58 |
-| stress_hv_length | <= 0 devices | 0 | 0 (tt) | met | schematic, signoff run of 2026-12-23 06:58 |
-| stress_lv | <= 1.32 V | 1.046 | 1.12 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 06:58 |
-| reference_tc | -300 to 300 ppm/K | -15.87 | -38.16 (ss_cold) | met | schematic, signoff run of 2026-12-23 06:58 |
-| reference_tc_applied | <= -1500 ppm/K | -2266 | -2266 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 06:58 |
-| saturation | >= 0 mV | 660.6 | 20 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 06:58 |
-| replica_loop_crossing | >= 50 deg | - | 125 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-23 06:58 |
-| rf_dc | 0.8 to 1.25 Mohm | 0.9611 | 0.8487 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-23 06:58 |
+| function_typical | 0.75 to 1.3 Mohm | 1.036 | 1.036 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| function | 0.75 to 1.3 Mohm | 1.036 | 0.9123 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| transimpedance | 0.75 to 1.3 Mohm | - | 1.176 (ss_cold sample 16) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| bandwidth | >= 18 MHz | - | 25.46 (ss_hot sample 16) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| peaking | <= 2 dB | 0.8847 | 0.8847 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| tia_loop_stability | >= 45 deg | 70.08 | 68.24 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| replica_loop_stability | >= 50 deg | 88.62 | 70.15 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| noise | <= 300 fA/rtHz | 184.4 | 204.2 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| noise_stretch | <= 200 fA/rtHz | 184.4 | 204.2 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| compression | >= 400 nA pp | 1270 | 846.2 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| thd_stretch | <= -40 dBc | -39.77 | -34.68 (ss_cold) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| dynamic_range | >= 40 dB | 58.22 | 53.78 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| model_agreement | <= 1.5 dB | 0.293 | 0.3262 (ss_cold) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| supply_active | <= 4.5 mA | 3.213 | 3.213 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| supply_powerdown | <= 5 uA | 2.135 | 3.096 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| wake | <= 2 us | 1.133 | 1.867 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| wake_after_active | <= 2 us | 0.4667 | 1 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| overload | <= 0.5 us | 0.2 | 0.2 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| flatness | <= 1.5 dB | - | 1.451 (ss_hot sample 16) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| bandwidth_electrode | >= 18 MHz | 28.5 | 24.1 (ss_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| noise_electrode | <= 300 fA/rtHz | 196.9 | 217.8 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| psrr | <= 100 nA/V | 206 | 260.7 (ss_hot) | pending | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| stress_hv | <= 3.3 V | 2.991 | 3.296 (ff_hot) | met | schematic, signoff run of 2026-12-24 01:03 |
+| stress_hv_length | <= 0 devices | 0 | 0 (tt) | met | schematic, signoff run of 2026-12-24 01:03 |
+| stress_lv | <= 1.32 V | 1.054 | 1.129 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 01:03 |
+| reference_tc | -300 to 300 ppm/K | -15.87 | -38.16 (ss_cold) | met | schematic, signoff run of 2026-12-24 01:03 |
+| reference_tc_applied | <= -1500 ppm/K | -2266 | -2266 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 01:03 |
+| saturation | >= 0 mV | 660.6 | 20 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 01:03 |
+| replica_loop_crossing | >= 50 deg | - | 125 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 01:03 |
+| rf_dc | 0.8 to 1.25 Mohm | 0.9556 | 0.8426 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
 
-The model bench at each corner gives the figures in the following table, beside the transistors' (signoff run of 2026-12-23 06:58, block benches and channel on the drawn core extracted, the rest schematic). The transistors' transimpedance is the ac bench's, their noise the channel's .noise, their 1 dB point the linearity bench's, and their dynamic range is computed from those two as the model's is. The table is written by `doc/results_table.py RUN --model`.
+The model bench at each corner gives the figures in the following table, beside the transistors' (signoff run of 2026-12-24 01:03, block benches and channel on the drawn core extracted, the rest schematic). The transistors' transimpedance is the ac bench's, their noise the channel's .noise, their 1 dB point the linearity bench's, and their dynamic range is computed from those two as the model's is. The table is written by `doc/results_table.py RUN --model`.
 
 | corner | Zt 15 MHz model / transistors (Mohm) | noise model / transistors (fA/rtHz) | noise error (dB) | 1 dB point model / transistors (nA pp) | dynamic range model / transistors (dB) |
 |---|---|---|---|---|---|
-| tt | 1.066 / 1.076 | 191.5 / 188.7 | 0.13 | 1300 / 1155 | 57.6 / 56.7 |
-| ss_cold | 1.108 / 1.110 | 178.0 / 173.5 | 0.22 | 866 / 866 | 54.7 / 54.9 |
-| ss_hot | 1.050 / 1.018 | 201.4 / 196.8 | 0.20 | 818 / 822 | 53.1 / 53.4 |
-| ff_cold | 0.938 / 0.955 | 187.3 / 185.7 | 0.07 | 1651 / 1367 | 59.9 / 58.3 |
-| ff_hot | 0.961 / 0.964 | 212.1 / 211.6 | 0.02 | 1295 / 1089 | 56.7 / 55.2 |
+| tt | 1.035 / 1.036 | 190.8 / 184.4 | 0.29 | 1390 / 1270 | 58.2 / 57.7 |
+| ss_cold | 1.116 / 1.117 | 177.5 / 170.9 | 0.33 | 930 / 1035 | 55.4 / 56.6 |
+| ss_hot | 1.127 / 1.105 | 200.1 / 192.7 | 0.33 | 875 / 846 | 53.8 / 53.8 |
+| ff_cold | 0.909 / 0.914 | 186.4 / 180.9 | 0.26 | 1579 / 1418 | 59.5 / 58.9 |
+| ff_hot | 0.934 / 0.927 | 210.3 / 204.2 | 0.26 | 1335 / 1146 | 57.0 / 56.0 |
 
 The ac bench at the five corners without mismatch, same run, gives the figures in the following
 table (drawn core extracted, the rest schematic).
 
-| corner | vctrl (V) | Zt at 15 MHz (Mohm) | bandwidth (MHz) | peaking (dB) |
-|---|---|---|---|---|
-| tt | 2.300 | 1.076 | 28.1 | 1.25 |
-| ss_cold | 2.300 | 1.110 | 25.9 | 1.02 |
-| ss_hot | 2.503 | 1.018 | 21.5 | 0.84 |
-| ff_cold | 2.150 | 0.955 | 31.4 | 1.21 |
-| ff_hot | 2.389 | 0.964 | 28.0 | 1.22 |
+| corner | vctrl (V) | Zt at 15 MHz (Mohm) | bandwidth (MHz) | peaking (dB) | flatness (dB) |
+|---|---|---|---|---|---|
+| tt | 2.300 | 1.036 | 31.2 | 0.88 | 0.53 |
+| ss_cold | 2.300 | 1.117 | 30.4 | 0.84 | 0.54 |
+| ss_hot | 2.503 | 1.105 | 26.6 | 0.62 | 1.16 |
+| ff_cold | 2.150 | 0.914 | 34.6 | 0.86 | 0.32 |
+| ff_hot | 2.389 | 0.927 | 30.6 | 0.85 | 0.77 |
 
-With mismatch the transimpedance spans 0.905 Mohm (ff_cold) to 1.142 Mohm (ss_cold), inside the
+With mismatch the transimpedance spans 0.878 Mohm (ff_cold) to 1.176 Mohm (ss_cold), inside the
 0.825 to 1.18 Mohm band that is 10 % inside both limits. The stress rows hold hv devices to the
 process specification's 3.3 V on gate-source, gate-drain, gate-bulk and drain-source, count no
 drain- or source-to-bulk junction (rated 12 V, BVDSS 5.3 V) and fail any hv NMOS under 0.6 um or
@@ -107,6 +112,15 @@ hv PMOS under 0.5 um. The crossings of process, supply, temperature and passives
 corners leave out were run once outside CI, and every row held there (doc/crossings.md); the
 crossing with vctrl highest (ss, low passives, 70 C, 3.0 V) is kept as a corner of
 signoff/tia_schematic.toml, where its saturation margin is 20 mV.
+
+Three own rows go beyond the specification, and the datasheet's section 8 gives them at each
+corner. Supply ripple referred to the input is 205 (ff_hot) to 261 nA/V (ss_hot) against the
+row's 100 nA/V, and the row stands in signoff/pending after three recorded attempts. After a
+transmit burst of three periods of 20 uA pp at 15 MHz the tone is back within 1 dB in 0.133
+to 0.2 us, and the stress bench carries the same burst, with the feedback line's gate at
+3.264 V at the vctrl-highest crossing. With 200 fF more at in, for an electrode whose
+capacitance would come on top of the pad's, the bandwidth is at least 24.1 MHz (ss_hot) and the
+noise at most 217.8 fA/rtHz (ff_hot).
 
 ## 3. Model
 
@@ -141,7 +155,7 @@ The core's figures against its budget and the element are listed in the followin
 | bounding box | 69.96 um x 84.61 um | |
 | area | 5,919 um2 | at most 6,000 um2 |
 | share of the 70 x 140 um element (9,800 um2) | 60.4 % | the rest for bias, loop follower and buffer |
-| RF at DC set by the replica loop (row rf_dc), extracted | 0.849 (ff_cold) to 1.084 (ss_hot) Mohm | 0.8 to 1.25 Mohm |
+| RF at DC set by the replica loop (row rf_dc), extracted | 0.843 (ff_cold) to 1.080 (ss_hot) Mohm | 0.8 to 1.25 Mohm |
 
 The picture is made by doc/render_layout.py (`make layout-png`) from the built GDS.
 
