@@ -277,6 +277,16 @@ the test or run that would fail if it came back.
        MIM over tia_core, no decoupling that no row needs.
      - Not built yet (``channel_layout`` in ``signoff/pending``); the area goal of the drawn
        channel.
+   * - R21
+     - A clean clone's CI took 26 min 36 s against the 30 minute aim, before the ring's
+       benches.
+     - serious
+     - The linearity steps run 20 periods in 1 ns steps (the 200 nA step at 0.5 ns), the swing
+       deck 12 amplitudes of 8 periods, wake_long starts from the active operating point, and
+       the wake and function benches take 4 ns steps with a step pacer in their records; each
+       bench's cost at tt is in the README. The figures agree with the longer benches within
+       0.2 % (failures 68 and 69).
+     - The clean-clone CI run of 2026-12-24 (15 min 55 s with an empty HOME).
    * - L13
      - With 1 nF from vctrl to vss the supply rejection moved only from 206.7 to 202.8 nA/V at
        tt: the input node carries the ripple, not vctrl.
