@@ -216,7 +216,7 @@ the test or run that would fail if it came back.
        it. A wider follower and a split gate bootstrap were tried (failures 63 and 64).
      - Stretch row ``thd_stretch`` at every corner, printed with its best figure.
    * - L11
-     - |Zt| spans 2.8 dB from 10 to 20 MHz at ss_hot.
+     - \|Zt\| spans 2.8 dB from 10 to 20 MHz at ss_hot.
      - lesser
      - The cascode gate lines are decoupled harder and the buffer's are split from the core's,
        so xo and out no longer reach the core's cascodes; Cx goes to 16 um.
