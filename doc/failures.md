@@ -414,3 +414,11 @@ stretch, and 62 to 64 those on the THD stretch.
     to clip, then 33 to 115 mV on the clipped steps (model bench, ss_cold, 2026-12-24 00:48).
     The dynamic range there is 55.4 dB against 54.7 dB in the sign-off run of 2026-12-23
     06:58, with the 16-step deck.
+72. **A power-down sink on the follower's drain broke a rating at the release.** A second try
+    at entry 61: one hv NMOS of 0.3 um x 10 um from the follower's drain to xo with its gate
+    on the follower's pd line held the drain at 3.30 V in power-down (2.88 V across the
+    follower, 3.11 uA of power-down current at ff_cold), but right after the release its
+    gate is at vss while the drain is still at 3.34 V, over the rating (stress bench, ff_hot,
+    schematic, 2026-12-24 01:20). Two such devices in series left their middle node floating,
+    and the release kicked it to 3.79 V across the upper one. Not kept; the margin of entry 61
+    stands.
