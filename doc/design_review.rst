@@ -286,7 +286,7 @@ the test or run that would fail if it came back.
        the wake and function benches take 4 ns steps with a step pacer in their records; each
        bench's cost at tt is in the README. The figures agree with the longer benches within
        0.2 % (failures 68 and 69).
-     - The clean-clone CI run of 2026-12-24 (15 min 55 s with an empty HOME).
+     - The clean-clone CI runs of 2026-12-24 with an empty HOME (15 min 55 s and 18 min 27 s).
    * - L13
      - With 1 nF from vctrl to vss the supply rejection moved only from 206.7 to 202.8 nA/V at
        tt: the input node carries the ripple, not vctrl.
