@@ -29,7 +29,6 @@ from measure import common, linearity  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "doc", "datasheet_template.md")
 F0 = 15e6
-LINEARITY_PERIODS = 10
 PLOT_SIZE = (7.0, 4.5)
 PLOT_DPI = 100
 PLOTS = ["zt_corners.png", "noise_density.png", "compression.png", "wake.png"]
@@ -673,7 +672,7 @@ def noise_plot(run, noise, corner):
 def transistor_compression(folder):
     """(amplitude nA pp, gain change dB) from the linearity bench's records."""
     try:
-        curve = linearity.gain_changes(linearity.step_tones(folder, F0, LINEARITY_PERIODS))
+        curve = linearity.gain_changes(linearity.step_tones(folder, F0, linearity.PERIODS))
     except common.MeasureError as error:
         raise DatasheetError(f"{folder}: {error}")
     return np.array([c[0] for c in curve]), np.array([c[1] for c in curve])

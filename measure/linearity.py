@@ -16,6 +16,8 @@ except ImportError:                      # run as a script
 
 MeasureError = common.MeasureError
 THD_AMP_NA = 200.0
+# periods read, the last of the bench's 20 a step
+PERIODS = 10
 HELP = """\
 inputs in the folder:
   lin_amps.txt       lines `index amplitude_pp_nA`, the element current per step
@@ -97,7 +99,7 @@ def ip1db(steps):
     raise MeasureError(f"no 1 dB move up to the largest amplitude {steps[-1][0]:g} nA")
 
 
-def measure(sigdir=None, f0=15e6, periods=10):
+def measure(sigdir=None, f0=15e6, periods=PERIODS):
     """(values, errors): the figures found, and a message for each figure not found.
 
     Raises MeasureError when an input is missing, empty or garbled, or holds no tone.
@@ -127,7 +129,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="1 dB point and THD at 15 MHz", epilog=HELP,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--f0", type=float, default=15e6, help="tone frequency, Hz")
-    ap.add_argument("--periods", type=int, default=10, help="whole periods analysed")
+    ap.add_argument("--periods", type=int, default=PERIODS, help="whole periods analysed")
     ap.add_argument("--dir", default=None, help="input folder (default $SIGNOFF_DIR or .)")
     a = ap.parse_args(argv)
     try:
