@@ -114,7 +114,8 @@ crossing with vctrl highest (ss, low passives, 70 C, 3.0 V) is kept as a corner 
 signoff/tia_schematic.toml, where its saturation margin is 20 mV.
 
 Three own rows go beyond the specification, and the datasheet's section 8 gives them at each
-corner. Supply ripple referred to the input is 205 (ff_hot) to 261 nA/V (ss_hot) against the
+corner (sign-off run of 2026-12-24 01:03, drawn core extracted, the stress bench on the
+schematic). Supply ripple referred to the input is 205 (ff_hot) to 261 nA/V (ss_hot) against the
 row's 100 nA/V, and the row stands in signoff/pending after three recorded attempts. After a
 transmit burst of three periods of 20 uA pp at 15 MHz the tone is back within 1 dB in 0.133
 to 0.2 us, and the stress bench carries the same burst, with the feedback line's gate at
@@ -155,7 +156,7 @@ The core's figures against its budget and the element are listed in the followin
 | bounding box | 69.96 um x 84.61 um | |
 | area | 5,919 um2 | at most 6,000 um2 |
 | share of the 70 x 140 um element (9,800 um2) | 60.4 % | the rest for bias, loop follower and buffer |
-| RF at DC set by the replica loop (row rf_dc), extracted | 0.843 (ff_cold) to 1.080 (ss_hot) Mohm | 0.8 to 1.25 Mohm |
+| RF at DC set by the replica loop (row rf_dc), extracted, sign-off run of 2026-12-24 01:08 | 0.843 (ff_cold) to 1.080 (ss_hot) Mohm | 0.8 to 1.25 Mohm |
 
 The picture is made by doc/render_layout.py (`make layout-png`) from the built GDS.
 
