@@ -7,11 +7,11 @@ PYTHON        := $(VENV)/bin/python
 PACKAGES      := numpy scipy pytest matplotlib gdstk
 BENCH         ?= ac
 CORNER        ?= tt
-JOBS          ?= 2
+JOBS          ?= $(shell nproc)
 CONFIGS       := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 export OMP_NUM_THREADS := 1
 
-.PHONY: run venv tables layout layout-png sim test signoff check crossings linearity datasheet clean
+.PHONY: run venv tables layout layout-png sim test signoff check crossings linearity datasheet capacitors clean
 
 # --- main job -----------------------------------------------------------------------------
 # every bench of signoff/tia.toml at tt
@@ -65,6 +65,10 @@ linearity: layout
 # from the last whole sign-off run in build/signoff
 datasheet: venv
 	$(PYTHON) doc/datasheet.py
+
+# the capacitor table and floor plan estimate of the strip, from the last whole sign-off run
+capacitors: layout
+	$(PYTHON) doc/capacitors.py --run "$(RUN)"
 
 clean:
 	rm -rf build

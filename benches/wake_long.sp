@@ -3,8 +3,8 @@ wake_long: wake after an active spell and a long power-down
 * wake_long.sp: wake after an active spell and long power-down
 * ------------------------------------------------------------------------------------------
 * The channel starts from its active operating point and runs 4 us with the tone on. pd is
-* then held high for 40 us, so vctrl reaches its held level instead of keeping the charge
-* of the active spell, and is released at 44 us with the tone back on.
+* then held high for 40 us, in which the power-down hold takes vctrl from its active level to
+* its held one, and is released at 44 us with the tone back on.
 .include circuits/tia_channel.spice
 
 * --- supply -------------------------------------------------------------------------------

@@ -94,7 +94,10 @@ XN2c   vbn_r  vmid   n2d    vss    sg13_hv_nmos w=24u  l=0.6u ng=3
 XNpd2  vbn_r  pd     vss    vss    sg13_hv_nmos w=2u   l=0.6u
 * filter to vss, corner near 0.15 MHz
 XRF2   vbn_r  vbn    vss    rhigh w=0.5u l=170u
-XCF2   vbn    vss    cap_cmim w=36u  l=36u
+* lv gate, 2 pF in 160 um2, a third of MIM's area
+* vbn stays under 1.13 V, within the lv rating, and its 20 nA of gate current drops 10 mV
+* across the filter.
+XCF2   vss    vbn    vss    vss    sg13_lv_nmos w=40u  l=4u   ng=4
 XNpd2b vbn    pd     vss    vss    sg13_hv_nmos w=1u   l=0.6u
 * wake bypass, on while x is high
 XNS2   vbn_r  x      vbn    vss    sg13_hv_nmos w=4u   l=0.6u

@@ -154,7 +154,12 @@ XH4  h4   vctrl h5  vss  sg13_hv_nmos w=0.3u l=10u
 XH5  h5   vctrl h6  vss  sg13_hv_nmos w=0.3u l=10u
 XH6  h6   vctrl h7  vss  sg13_hv_nmos w=0.3u l=10u
 XH7  h7   vctrl vss vss  sg13_hv_nmos w=0.3u l=10u
-* clamp at RF's turn-on point
+* start-up of the hold, pd-gated, into the load's diode
+* Without it the hold had a second state at RF's turn-on point, which it kept after a
+* power-up, and the wake from it took 1.9 us at ss_cold. At 10 um long the power-down
+* current reached 5.0 uA at ff_cold.
+XHS  da   pd   vss  vss  sg13_hv_nmos w=0.3u l=20u
+* clamp, three diodes at the hold current: vctrl 2.2 (ff_hot) to 2.8 V (ss_cold) in pd
 * 67 x RF's W/L on a diode copy of in
 XK   vctrl vctrl kb vss  sg13_hv_nmos w=1u   l=2u
 XKI  kb   kb   kd   vss  sg13_hv_nmos w=1u   l=1u

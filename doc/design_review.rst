@@ -262,21 +262,26 @@ the test or run that would fail if it came back.
      - The wake at ss_cold grew to 1.93 us against the locked 2 us, because the hold switch on
        in, driven from the 1.2 V pd, held in 0.21 V under its working level.
      - serious
-     - Not mended. A gate line lifted to the always-on stack's q1 in power-down held in at
-       vhold at every corner and cut the wake at ss_cold to 1.73 to 1.80 us, but its inverter
-       on q1 stopped the channel's operating point from converging, so it was taken out
-       (failures 65 to 67 and 70). vhold itself sits 0.1 V under in's working level at
-       ss_cold, so the 1.5 us target needs a stiffer hold level as well.
-     - Rows ``wake`` and ``wake_after_active`` at every corner in ``signoff/tia.toml``.
+     - Mended at the cause the runs found: the power-down hold of vctrl had a second state at
+       RF's turn-on point, which it kept after a power-up, so the line stayed off at the
+       release and its gate then lagged vctrl through its 300 kohm feed (failure 73). A
+       start-up device on pd makes the upper state the only one, 0.1 to 0.5 V above vctrl's
+       working level; the wake is 0.27 (ff_cold) to 1.00 us (ff_hot) on the extracted core (wake bench, 2026-12-24 03:37). The line then conducts in power-down, in's
+       held level no longer sets the wake, and the switch on in stays on pd (failure 75); a
+       bypass of the gate feed was tried and not kept (failure 74).
+     - Rows ``wake`` and ``wake_after_active`` at every corner in ``signoff/tia.toml``, and
+       ``idd_pd`` for the start-up's current.
    * - R20
      - The strip beside tia_core (3,878 um2) cannot hold the bias block's, loop follower's and
        buffer's 5.5 pF of MIM and 13.2 pF of hv gate decoupling with their devices.
      - serious
-     - Planned before the strip is drawn: a table of every capacitor with its line, value,
-       type, worst voltage, area and the row that needs it; lv gate where the voltage allows,
-       MIM over tia_core, no decoupling that no row needs.
-     - Not built yet (``channel_layout`` in ``signoff/pending``); the area goal of the drawn
-       channel.
+     - Tabled, partly mended, not closed. doc/capacitors.md lists every capacitor with its
+       line, value, kind, largest voltage across it, area and the row that needs it, and the
+       strip's floor plan by leaf. The vbn filter moved from MIM to lv gate (a twelfth of
+       the area). Each hv MOS capacitor holds the supply rejection at ss_hot (309 to 438 nA/V
+       without one), so the leaves still need 231 % of the strip's device level (failure 76).
+     - doc/capacitors.md (generated from the sign-off run by doc/capacitors.py, with
+       tests/test_capacitors.py); ``channel_layout`` in ``signoff/pending``.
    * - R21
      - A clean clone's CI took 26 min 36 s against the 30 minute aim, before the ring's
        benches.
@@ -292,16 +297,20 @@ the test or run that would fail if it came back.
        tt: the input node carries the ripple, not vctrl.
      - lesser
      - Recorded as the cause in failure 48; a load whose current does not follow vdd, or more
-       gm, is the remaining lever.
+       gm, is the remaining lever. The removal runs of failure 76 show the other side: each
+       PMOS gate line's and vbnc's decoupling is needed for today's figure at ss_hot, which is
+       what keeps the strip from fitting.
      - Row ``psrr`` at every corner, in ``signoff/pending`` with its figures.
    * - R22
      - A closed hv transmission gate at 3.6 V has 3.6 V from gate to bulk; an open PMOS beside
        a powered-down channel's out at 0.1 V has 3.5 V from gate to drain.
      - serious
-     - Planned for the ring: gate rails clamped within 3.3 V of every terminal, and the stress
-       check on the decoder, shifters, multiplexer and detector at both ff corners in every
-       mode.
-     - Not built yet (``ring``); the ring's stress rows.
+     - The hold: the switch on in keeps pd (at most vlogic, 1.32 V) on its gate, so the
+       channel has no hv gate driven to vdd (failure 75). The ring: gate rails clamped within
+       3.3 V of every terminal, and the stress check on the decoder, shifters, multiplexer and
+       detector at both ff corners in every mode, planned.
+     - Rows ``stress_hv`` and ``stress_lv`` of ``signoff/tia_schematic.toml`` at ff_cold,
+       ff_hot and x_ss_hot_low for the hold; the ring's part not built yet (``ring``).
    * - R23
      - Two steps three cycles apart move sel while sel_en is high, so two switches' drives
        overlap through the shifters' skew.

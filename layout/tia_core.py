@@ -767,6 +767,17 @@ def draw_tia_replica(kit):
     box(METAL1, hold_end - 0.08, hold_y - 1.0, hold_end + 0.08, hold_y + 0.3, "vss")
     ptap(hold_end - 1.2, hold_y - 1.62, hold_end + 0.2, hold_y - 0.84)
 
+    # XHS under XH3: source left to the chain's tie, gate up to XH3's pd pad, drain down to da
+    xhs_x, xhs_y = 0.9, 8.35
+    left, xg, right = mos("nmosHV", 0.3, 20, xhs_x, xhs_y)                # XHS
+    box(METAL1, 0.3, xhs_y, left + 0.08, xhs_y + 0.3, "vss")
+    box(METAL1, 0.3, xhs_y, 0.6, 15.5, "vss")
+    box(METAL1, 0.3, 15.0, 1.14, 15.5, "vss")
+    box(GATPOLY, 1.845, xhs_y + 0.3, 2.155, xhs_y + 0.84)
+    box(CONT, 1.92, xhs_y + 0.61, 2.08, xhs_y + 0.77)
+    box(METAL1, 1.845, xhs_y + 0.535, 2.155, 10.2, "pd")
+    drop(right, xhs_y + 0.15, "da")
+
     # --- replica chains -------------------------------------------------------------------
     # four units a column, two columns a chain, A and B pairs in ABBA order
     cx0, cy0 = 3.3, 15.0
@@ -1181,6 +1192,7 @@ def draw_tia_replica(kit):
 
     # --- thick oxide ----------------------------------------------------------------------
     box(THICKGATEOX, 0.2, 10.05, 69.95, 37.3)
+    box(THICKGATEOX, 0.2, 7.95, 22.0, 10.05)                             # XHS
     box(THICKGATEOX, 15.0, 37.3, 69.95, 49.95)
 
     # --- tracks ---------------------------------------------------------------------------

@@ -170,13 +170,16 @@ coefficient at all.
 
 When pd is high, every mirror is turned off from its NMOS side, so no PMOS gate has to be
 pulled to vss and no path from vdd to vss conducts. The pd line drives NMOS gates only. in is
-held at vhold, near its active level, by an hv switch on pd. At vlogic = 1.08 V the switch
-passes only about 0.40 V, so in sits 0.2 V under its working level at ss_cold, which sets the
-wake there. xo is clamped a V_T above vss to keep the
-loop follower off and fb at the level of in, and a clamp at the follower sinks the load's
-decaying current when pd rises, which keeps xo below 3.3 V. The replica OTA is off and vctrl is
-held on its filter capacitor near the feedback device's turn-on point, well below vdd. The nodes
-under the replica's PMOS sources are tied to a low level, so no hv PMOS sees the full supply.
+pulled toward vhold, near its active level, by an hv switch on pd, which at vlogic = 1.08 V
+conducts only nanoamperes. xo is clamped a V_T above vss to keep the loop follower off and fb
+at the level of in, and a clamp at the follower sinks the load's decaying current when pd
+rises, which keeps xo below 3.3 V. The replica OTA is off, and a hold current through three
+diodes holds vctrl near its working level, about 0.1 to 0.5 V above it and well below vdd; a
+start-up device on pd makes this the hold's only state, whether the power-down follows the
+supply ramp or an active spell. The feedback device therefore conducts in power-down, so fb
+and in share one level, which the divider lifts while vctrl comes up and the switch then
+lowers over about a millisecond at ss. The nodes under the replica's PMOS sources are tied to
+a low level, so no hv PMOS sees the full supply.
 
 When pd falls, a one-shot bypasses the filter resistors of vbp and vbn for a short time, so the
 bias lines do not wait for their filters, and the replica loop returns vctrl to its working

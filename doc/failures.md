@@ -422,3 +422,47 @@ stretch, and 62 to 64 those on the THD stretch.
     schematic, 2026-12-24 01:20). Two such devices in series left their middle node floating,
     and the release kicked it to 3.79 V across the upper one. Not kept; the margin of entry 61
     stands.
+
+## 12. Wake repair and the strip's capacitors
+
+73. **The power-down hold of vctrl had two states.** The hold current into vctrl came from
+    long devices gated by vctrl itself, so a power-down after an active spell kept vctrl near
+    2.5 V (tt), while one after the supply ramp left it at RF's turn-on point, 1.0 V, and at
+    ff_hot even the first state decayed to 1.06 V (pdhold and pdramp runs, 300 us,
+    schematic, 2026-12-24). From 1.0 V the wake waited for vctrl and then for the line's
+    gate through its 300 kohm feed, which is what set 1.87 us at ss_cold. The wake_long
+    bench's comment said that its 40 us let vctrl reach its held level; that was so at
+    ff_hot alone. Fix: a start-up device, 0.3u/20u on pd from the load's diode to vss (XHS),
+    makes the upper state the only one: 2.16 V (ff_hot) to 2.79 V (ss_cold) whether the
+    power-down follows the ramp or an active spell. Wake 0.27 (ff_cold) to 1.00 us (ff_hot)
+    on the extracted core (wake bench, 2026-12-24 03:37). Tried first: 0.3u/10u put the
+    power-down current at 5.03 uA at ff_cold; 0.3u/35u left vctrl at 1.68 V at the release
+    at ss_cold (wake 1.2 us); a start-up whose source sat on the clamp's tie node switched
+    itself off too early (vctrl 1.05 to 1.41 V, wake 1.8 us at ss_cold). At 20 um the
+    power-down current is 4.07 uA at ff_cold (supply bench, schematic), against 3.10 before.
+74. **A bypass of the line's gate feed during a longer one-shot, tried and not kept.** A
+    PMOS on bpn from vctrl to the line's gate, with the wake one-shot four times longer,
+    took the wake to 0.93 to 1.13 us and the wake after an active spell to 0.53 to 1.20 us
+    (wake and wake_long benches, five corners, schematic, 2026-12-24). While the bypass
+    conducts, the divider does not bootstrap the gate, so the gain is off until the one-shot
+    ends and the wake cannot be shorter than it. It also needs a PMOS well beside the line's
+    gate inside the drawn line. The start-up of entry 73 was kept instead.
+75. **The input hold's level does not set the wake any more.** With vctrl held near its
+    working level, the line conducts in power-down and in and fb share one level, which the
+    divider lifts while vctrl comes up: in is 0.86 V at ss_cold and 0.98 V at tt at the
+    release (wake bench), 0.25 to 0.45 V above its working level, and the wake is still at
+    most 1.0 us. The clamped level shifter for the hold switch's gate was therefore not built,
+    and the switch stays on pd, whose gate never sees more than vlogic. Left as it is: after
+    the supply ramp at ss_cold in reaches 1.10 V and falls back over about a millisecond
+    (pdramp run, schematic), 0.22 V inside the lv rating of the input device's gate.
+76. **The strip's capacitors do not fit beside tia_core.** The vbn filter moved from 2 pF of
+    MIM (1,296 um2) to an lv NMOS gate of 160 um2: vbn stays under 1.13 V (stress bench,
+    x_ss_hot_low), noise at ff_hot is 204.16 fA/rtHz as before, supply rejection 205.8 /
+    258.9 / 205.5 nA/V at tt / ss_hot / ff_hot, and the active current falls 35 uA at ff_cold
+    because the gate's 20 nA drops 10 mV across the filter (runs L1 of 2026-12-24, extracted
+    core). The hv MOS capacitors cannot go: without any one of them the supply rejection at
+    ss_hot rises from 261 to 309 (vbnc), 335 (the buffer's two lines), 404 (vbpc) or 438 nA/V
+    (vbp) (runs P1 to P4). The three leaves need 8,969 um2 of device level against the strip's
+    3,878 um2, and 3,673 um2 without their MOS capacitors (doc/capacitors.md). Not fixed: the
+    capacitors can leave only after the supply rejection's path at the input is cut (a load
+    whose current does not follow vdd, design review L13).
