@@ -38,16 +38,18 @@ XN1c   vbp_r  vmid   n1c    vss    sg13_hv_nmos w=40u  l=0.6u ng=4
 XN1k   n1c    vhold  vss    vss    sg13_hv_nmos w=0.3u l=2u
 * 5 P_u diode
 XP1    vbp_r  vbp_r  vdd    vdd    sg13_hv_pmos w=20u  l=1u   ng=5
-* filter to vdd, corner near 0.1 MHz
-XRF1   vbp_r  vbp    vss    rhigh w=0.5u l=170u
+* filter to vdd, corner near 0.3 MHz
+* It leaves the mirror's noise 60 times down at 10 MHz, far under the load's own. At 170 um
+* (0.1 MHz) it took 290 um2 of the strip's device level for no row.
+XRF1   vbp_r  vbp    vss    rhigh w=0.5u l=40u
 XCF1   vbp    vdd    cap_cmim w=36u  l=36u
 * wake bypass, on while bpn is low
 XPS1   vbp_r  bpn    vbp    vdd    sg13_hv_pmos w=10u  l=0.5u
-* decoupling, about 4 pF of gate
+* decoupling, 3.3 pF of MIM
 * Each 0.1 % that vbp lags a vdd ripple puts 6 uA/V into xo through the core's load, so vbp
-* is decoupled to vdd and routed inside a vdd shield. The fingers are 2.5 um long because at
-* 10 um the channel's resistance put 35 fA/rtHz at the input through vbp at ff_hot.
-XDPB   vdd    vbp    vdd    vdd    sg13_hv_pmos w=320u l=2.5u ng=32
+* is decoupled to vdd and routed inside a vdd shield. MIM can lie over the strip's devices
+* and has no channel resistance, which as 800 um2 of MOS gate was a noise source.
+XDPB   vbp    vdd    cap_cmim w=47u  l=47u
 Cw_vbp_r vbp_r vss 5f $ wire load (est.)
 Cw_vbp vbp vdd 30f $ wire load (est.), shielded by vdd
 
@@ -75,10 +77,11 @@ Cw_vbpc vbpc vdd 30f $ wire load (est.), shielded by vdd
 * core's vbp and vbpc only through a filter.
 * corner near 0.7 MHz
 XRF5   vbp_r  vbpb   vss    rhigh w=0.5u l=40u
-XDB1   vdd    vbpb   vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
+* MIM, 1.65 pF each, over devices
+XDB1   vbpb   vdd    cap_cmim w=33u  l=33u
 * fed from vbpc, not the diode, so that vbpcb takes vbpc's power-down level
 XRF6   vbpc   vbpcb  vss    rhigh w=0.5u l=3u
-XDB2   vdd    vbpcb  vdd    vdd    sg13_hv_pmos w=40u  l=10u  ng=4
+XDB2   vbpcb  vdd    cap_cmim w=33u  l=33u
 Cw_vbpb vbpb vdd 20f $ wire load (est.), shielded by vdd
 Cw_vbpcb vbpcb vdd 20f $ wire load (est.), shielded by vdd
 
@@ -92,11 +95,13 @@ XP2c   vbn_r  vmid   n2c    n2c    sg13_hv_pmos w=12u  l=0.5u ng=2
 XN2    n2d    vbn_r  vss    vss    sg13_hv_nmos w=6u   l=1u   ng=3
 XN2c   vbn_r  vmid   n2d    vss    sg13_hv_nmos w=24u  l=0.6u ng=3
 XNpd2  vbn_r  pd     vss    vss    sg13_hv_nmos w=2u   l=0.6u
-* filter to vss, corner near 0.15 MHz
-XRF2   vbn_r  vbn    vss    rhigh w=0.5u l=170u
-* lv gate, 2 pF in 160 um2, a third of MIM's area
-* vbn stays under 1.13 V, within the lv rating, and its 20 nA of gate current drops 10 mV
-* across the filter.
+* filter to vss, corner near 0.7 MHz
+* vbn sets the follower's sink, whose noise reaches the input divided by RF, so a light
+* filter serves; at 170 um it took 290 um2 of the strip's device level for no row.
+XRF2   vbn_r  vbn    vss    rhigh w=0.5u l=40u
+* lv gate, 2 pF in 160 um2, an eighth of MIM's area
+* vbn stays under 1.13 V, within the lv rating, and its 20 nA of gate current drops about
+* 2 mV across the filter.
 XCF2   vss    vbn    vss    vss    sg13_lv_nmos w=40u  l=4u   ng=4
 XNpd2b vbn    pd     vss    vss    sg13_hv_nmos w=1u   l=0.6u
 * wake bypass, on while x is high

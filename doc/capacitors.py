@@ -46,14 +46,14 @@ NEEDS = {
     "XCMt": "vmid against the cascodes' gate kicks at the pd release; not tested by removal",
     "XCMb": "vmid against the cascodes' gate kicks at the pd release; not tested by removal",
     "XCF1": "vbp filter, the mirror's noise in the load; not tested by removal",
-    "XDPB": "psrr: without it 408 / 438 / 430 nA/V (tt / ss_hot / ff_hot)",
+    "XDPB": "psrr: without it (as hv gate) 408 / 438 / 430 nA/V (tt / ss_hot / ff_hot, run P3)",
     "XCF3": "vbpc light filter; not tested by removal",
-    "XDP": "psrr: without it 253 / 404 / 242 nA/V",
-    "XDB1": "psrr: without XDB1 and XDB2 222 / 335 / 219 nA/V",
-    "XDB2": "psrr: without XDB1 and XDB2 222 / 335 / 219 nA/V",
+    "XDP": "psrr: without it 253 / 404 / 242 nA/V (run P2)",
+    "XDB1": "psrr: without it and XDB2 (as hv gate) 222 / 335 / 219 nA/V (run P1)",
+    "XDB2": "psrr: without it and XDB1 (as hv gate) 222 / 335 / 219 nA/V (run P1)",
     "XCF2": "vbn filter, the mirror's noise in the follower's sink; not tested by removal",
     "XCF4": "vbnc light filter; not tested by removal",
-    "XDN": "flatness (failure 49); psrr without it 89 / 309 / 113 nA/V",
+    "XDN": "flatness (failure 49); psrr without it 89 / 309 / 113 nA/V (run P4)",
     "XCT": "the wake one-shot's timing",
     "XOVC": "overload: the burst's first edge turns the fb clamp on (failure 58)",
 }
@@ -251,7 +251,17 @@ def write(build, run_name):
                   f"{p['devices'] + p['decaps'] + p['resistors']:,.0f}", f"{p['mim']:,.0f}"]
                  for leaf, p in plans.items()]
     plan_rows.append(["all three", "", "", "", f"{mos_level:,.0f}", f"{mim_level:,.0f}"])
+    over = mos_level - strip
     no_decap = mos_level - sum(p["decaps"] for p in plans.values())
+    if over <= 0 and mim_level <= free + strip:
+        verdict = (f"by this estimate the leaves fit: the device level leaves "
+                   f"{-over:,.0f} um2 of the strip, and the MIM fits over the strip and the core.")
+    else:
+        verdict = (f"by this estimate the leaves do not fit yet: the device level is "
+                   f"{over:,.0f} um2 over the strip" +
+                   ("" if mim_level <= free + strip else ", and the MIM over its room") +
+                   f". Without the MOS capacitors the device level would be {no_decap:,.0f} um2 "
+                   f"({100 * no_decap / strip:.0f} %).")
     densities_line = ", ".join(f"{KIND_MODELS[m]} {d:.2f}" for m, d in dens.items())
 
     text = f"""# jolrange_tia: capacitor plan of the strip beside tia_core
@@ -267,7 +277,9 @@ The densities, from one ngspice run of each kind at tt, 27 C and 1 V across it, 
 voltage is the largest across it in the stress bench (supply ramp, power-down, pd edges, an
 active spell with a transmit burst) at {", ".join(STRESS_CORNERS)}, with its corner. The removal
 figures come from the psrr bench at tt, ss_hot and ff_hot (runs of 2026-12-24, extracted core,
-leaves' schematics), against 206, 261 and 205 nA/V with every capacitor in.
+leaves' schematics), against 206, 261 and 205 nA/V with every capacitor in; they were taken
+while XDPB, XDB1 and XDB2 were still hv gate of the same value and the vbp and vbn filter
+resistors 170 um long.
 
 {table(["leaf", "instance", "line", "pF", "kind", "largest V across", "area um2", "needed by"], cap_rows)}
 
@@ -287,15 +299,10 @@ against its drawn {core_area:,.0f} um2.
 {table(["leaf", "devices um2", "MOS capacitors um2", "resistors um2", "device level um2", "MIM level um2"], plan_rows)}
 
 - Device level: {mos_level:,.0f} um2 against the strip's {strip:,.0f} um2 ({100 * mos_level / strip:.0f} %).
-  Without the MOS capacitors it is {no_decap:,.0f} um2 ({100 * no_decap / strip:.0f} %).
 - MIM level: {mim_level:,.0f} um2. Over tia_core ({core_area:,.0f} um2) the area with no Metal5,
-  TopMetal1 or MIM within {MIM_SPACE} um is {free:,.0f} um2, so the leaves' MIM fits over the strip
-  and the core together.
-- Verdict: the leaves do not fit the strip as written. The MOS capacitors are the excess, and
-  each of them holds the supply rejection at ss_hot (the removal figures above), so they can be
-  neither cut nor turned into MIM (at a third of the density, {totals.get("hv PMOS gate", [0, 0])[0] + totals.get("hv NMOS gate", [0, 0])[0]:.1f} pF would need
-  about {(totals.get("hv PMOS gate", [0, 0])[0] + totals.get("hv NMOS gate", [0, 0])[0]) * 1000 / dens["cap_cmim"]:,.0f} um2 of MIM) without first lowering the
-  supply rejection's path at the input (a load whose current does not follow vdd).
+  TopMetal1 or MIM within {MIM_SPACE} um is {free:,.0f} um2; with the strip's {strip:,.0f} um2 that is
+  {free + strip:,.0f} um2 ({100 * mim_level / (free + strip):.0f} % used).
+- Verdict: {verdict}
 """
     with open(OUT, "w") as f:
         f.write(text)

@@ -284,14 +284,19 @@ The four lines are made as listed in the following table.
 | vbn | 60 uA from XP2 (3 P_u) on vbp_r under the vmid cascode XP2c | XN2 (3 N_u) under XN2c | diode at the same density and V_DS as the others |
 | vbnc | 100 uA from XP4 under XP4c | XN4 (hv) over XN5 (lv), a copy of the input stack of the core at its density | the leg current makes vbnc lead the core load at the pd release |
 
-Both filter resistors of vbp and vbn are rhigh of 0.5 um x 170 um. The vbp capacitor XCF1 is
-returned to vdd, the reference of the PMOS sources that use the line, and the gates of the users
-add about 1.3 pF to it. The vbn capacitor XCF2 is returned to vss and carries the gates of 60
-N_u. vbpc has a light filter (XRF3, XCF3) of about 10 kohm and 0.15 pF, loaded by 100 cascode
-gates of 1.3 pF in all, with a corner near 10 MHz. It settles within 0.2 us and needs no wake
-bypass. XDPB on vbp, XDP on vbpc and XDN on vbnc each add about 4 pF of hv gate oxide, and
-XDB1 and XDB2 about 2 pF each on the buffer's lines. XDPB and XDN are drawn as 2.5 um fingers,
-because the channel resistance of 10 um fingers made them noise sources at 15 MHz.
+Both filter resistors of vbp and vbn are rhigh of 0.5 um x 40 um, about 110 kohm, with corners
+near 0.3 and 0.7 MHz, which leave their mirrors' noise far below the band's. The vbp capacitor
+XCF1 (MIM) is returned to vdd, the reference of the PMOS sources that use the line, and the
+gates of the users add about 1.3 pF to it. The vbn capacitor XCF2 is an lv NMOS gate of 2 pF
+returned to vss, within the lv rating because vbn stays under 1.13 V, and it carries the gates
+of 60 N_u. vbpc has a light filter (XRF3, XCF3) of about 10 kohm and 0.15 pF, loaded by 100
+cascode gates of 1.3 pF in all, with a corner near 10 MHz. It settles within 0.2 us and needs
+no wake bypass. XDPB adds 3.3 pF of MIM to vbp, XDB1 and XDB2 1.65 pF of MIM each to the
+buffer's lines, and XDP on vbpc and XDN on vbnc about 3.3 pF of hv gate oxide each; XDN is
+drawn as 2.5 um fingers, because the channel resistance of 10 um fingers made it a noise source
+at 15 MHz. Every capacitor of the bias block, loop follower and buffer, with its largest
+voltage, area and the row that needs it, is listed in doc/capacitors.md with the floor plan
+estimate of the strip beside tia_core.
 
 In power-down the mirrors stop from their NMOS side. XN1c then keeps the V_DS of XN1 below about
 1 V while its own drain is near vdd. The keeper XN1k, a subthreshold sink with its gate at

@@ -455,14 +455,30 @@ stretch, and 62 to 64 those on the THD stretch.
     and the switch stays on pd, whose gate never sees more than vlogic. Left as it is: after
     the supply ramp at ss_cold in reaches 1.10 V and falls back over about a millisecond
     (pdramp run, schematic), 0.22 V inside the lv rating of the input device's gate.
-76. **The strip's capacitors do not fit beside tia_core.** The vbn filter moved from 2 pF of
-    MIM (1,296 um2) to an lv NMOS gate of 160 um2: vbn stays under 1.13 V (stress bench,
-    x_ss_hot_low), noise at ff_hot is 204.16 fA/rtHz as before, supply rejection 205.8 /
-    258.9 / 205.5 nA/V at tt / ss_hot / ff_hot, and the active current falls 35 uA at ff_cold
-    because the gate's 20 nA drops 10 mV across the filter (runs L1 of 2026-12-24, extracted
-    core). The hv MOS capacitors cannot go: without any one of them the supply rejection at
-    ss_hot rises from 261 to 309 (vbnc), 335 (the buffer's two lines), 404 (vbpc) or 438 nA/V
-    (vbp) (runs P1 to P4). The three leaves need 8,969 um2 of device level against the strip's
-    3,878 um2, and 3,673 um2 without their MOS capacitors (doc/capacitors.md). Not fixed: the
-    capacitors can leave only after the supply rejection's path at the input is cut (a load
-    whose current does not follow vdd, design review L13).
+76. **The strip's capacitors did not fit beside tia_core.** The three leaves held 13.3 pF of hv
+    MOS decoupling and 5.5 pF of MIM, 231 % of the strip's device level by the estimate of
+    doc/capacitors.md. Without any one decoupling capacitor the supply rejection at ss_hot
+    rose from 261 to 309 (vbnc), 335 (the buffer's two lines), 404 (vbpc) or 438 nA/V (vbp)
+    (psrr bench, runs P1 to P4 of 2026-12-24, extracted core). Fix, in part: the vbp and
+    buffer lines' 6.6 pF of decoupling became MIM, which can lie over the strip's devices and
+    has no channel resistance; the vbn filter became an lv gate (2 pF in 160 um2; vbn stays
+    under 1.13 V); the vbp and vbn filter resistors shrank from 170 to 40 um, whose corners
+    (0.3 and 0.7 MHz) still leave their mirrors' noise far below the band's. Supply rejection
+    192 / 235 / 207 nA/V at tt / ss_hot / ff_hot, noise at ff_hot 204.0 fA/rtHz, stress_hv
+    3.297 V at ff_hot (runs H of 2026-12-24). Left: the device level is 151 % of the strip,
+    and the rest of the excess is the decoupling of the two cascode gate lines, vbpc and vbnc
+    (entry 77).
+77. **The cascode gate lines' own drive broke a rating at pd entry.** Attempt at the rest of
+    entry 76: vbpc from its diode at 300 uA (1/gm about 1.7 kohm) and vbnc from its stack at
+    200 uA on the filtered vbp, both with no filter and no decoupling. Together they held the
+    supply rejection (192 / 237 / 202 nA/V, run E11; either alone took ss_hot to 422 or
+    440 nA/V), took the leaves to 110 % of the strip and flatness to 1.07 dB, for 0.34 mA of
+    active current, 213 fA/rtHz of noise at ff_hot (the stack's noise reaches the input
+    device's drain through the cascode; from the unfiltered vbp_r it was 252) and |Zt| with
+    mismatch up to 1.226 Mohm with 1.44 dB of peaking at ss_cold. But at pd entry the wide
+    vbpc diode lifts vbpc at once to within 0.5 V of vdd, the load's cascode turns off while
+    the load still conducts, and its drain-source reaches 3.59 V at ff_hot and ff_cold
+    (stress bench, schematic, full run of 2026-12-24); 1 to 3.3 pF of MIM on vbpc left
+    3.57 V. The follower's drain-gate margin of entry 61 also went, to 3.319 V at the
+    release at ff_hot. Not kept. A pd level for vbpc that does not depend on the diode's
+    width (a narrow pd-only diode beside the wide one) is the next step.
