@@ -45,11 +45,12 @@ XRF1   vbp_r  vbp    vss    rhigh w=0.5u l=40u
 XCF1   vbp    vdd    cap_cmim w=36u  l=36u
 * wake bypass, on while bpn is low
 XPS1   vbp_r  bpn    vbp    vdd    sg13_hv_pmos w=10u  l=0.5u
-* decoupling, 3.3 pF of MIM
+* decoupling, about 4 pF of gate
 * Each 0.1 % that vbp lags a vdd ripple puts 6 uA/V into xo through the core's load, so vbp
-* is decoupled to vdd and routed inside a vdd shield. MIM can lie over the strip's devices
-* and has no channel resistance, which as 800 um2 of MOS gate was a noise source.
-XDPB   vbp    vdd    cap_cmim w=47u  l=47u
+* is decoupled to vdd and routed inside a vdd shield. The fingers are 2.5 um long because at
+* 10 um the channel's resistance put 35 fA/rtHz at the input through vbp at ff_hot. As 3.3 pF
+* of MIM it took flatness to 1.507 dB at ss_hot with mismatch, over the row's 1.5 dB.
+XDPB   vdd    vbp    vdd    vdd    sg13_hv_pmos w=320u l=2.5u ng=32
 Cw_vbp_r vbp_r vss 5f $ wire load (est.)
 Cw_vbp vbp vdd 30f $ wire load (est.), shielded by vdd
 

@@ -46,7 +46,8 @@ NEEDS = {
     "XCMt": "vmid against the cascodes' gate kicks at the pd release; not tested by removal",
     "XCMb": "vmid against the cascodes' gate kicks at the pd release; not tested by removal",
     "XCF1": "vbp filter, the mirror's noise in the load; not tested by removal",
-    "XDPB": "psrr: without it (as hv gate) 408 / 438 / 430 nA/V (tt / ss_hot / ff_hot, run P3)",
+    "XDPB": "psrr: without it 408 / 438 / 430 nA/V (tt / ss_hot / ff_hot, run P3); flatness: "
+            "as MIM of the same value 1.507 dB at ss_hot (failure 76)",
     "XCF3": "vbpc light filter; not tested by removal",
     "XDP": "psrr: without it 253 / 404 / 242 nA/V (run P2)",
     "XDB1": "psrr: without it and XDB2 (as hv gate) 222 / 335 / 219 nA/V (run P1)",
@@ -278,8 +279,8 @@ voltage is the largest across it in the stress bench (supply ramp, power-down, p
 active spell with a transmit burst) at {", ".join(STRESS_CORNERS)}, with its corner. The removal
 figures come from the psrr bench at tt, ss_hot and ff_hot (runs of 2026-12-24, extracted core,
 leaves' schematics), against 206, 261 and 205 nA/V with every capacitor in; they were taken
-while XDPB, XDB1 and XDB2 were still hv gate of the same value and the vbp and vbn filter
-resistors 170 um long.
+while XDB1 and XDB2 were still hv gate of the same value and the vbp and vbn filter resistors
+170 um long.
 
 {table(["leaf", "instance", "line", "pF", "kind", "largest V across", "area um2", "needed by"], cap_rows)}
 

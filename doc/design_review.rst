@@ -277,11 +277,12 @@ the test or run that would fail if it came back.
      - serious
      - Tabled, partly mended, not closed. doc/capacitors.md lists every capacitor with its
        line, value, kind, largest voltage across it, area and the row that needs it, and the
-       strip's floor plan by leaf. The vbp and buffer lines' decoupling moved to MIM (over
-       devices), the vbn filter to lv gate, and two filter resistors shrank, which took the
-       device level from 231 to 151 % of the strip (failure 76). The rest is the cascode gate
-       lines' decoupling; their own drive fitted at 110 % but broke the load cascode's rating
-       at pd entry and was not kept (failure 77).
+       strip's floor plan by leaf. The buffer lines' decoupling moved to MIM (over devices),
+       the vbn filter to lv gate, and two filter resistors shrank, which took the device level
+       from 231 to 189 % of the strip (failure 76); vbp's decoupling as MIM broke flatness and
+       stays MOS gate. The rest is that and the cascode gate lines' decoupling; their own drive
+       fitted at 110 % but broke the load cascode's rating at pd entry and was not kept
+       (failure 77).
      - doc/capacitors.md (generated from the sign-off run by doc/capacitors.py, with
        tests/test_capacitors.py); ``channel_layout`` in ``signoff/pending``.
    * - R21

@@ -291,10 +291,10 @@ gates of the users add about 1.3 pF to it. The vbn capacitor XCF2 is an lv NMOS 
 returned to vss, within the lv rating because vbn stays under 1.13 V, and it carries the gates
 of 60 N_u. vbpc has a light filter (XRF3, XCF3) of about 10 kohm and 0.15 pF, loaded by 100
 cascode gates of 1.3 pF in all, with a corner near 10 MHz. It settles within 0.2 us and needs
-no wake bypass. XDPB adds 3.3 pF of MIM to vbp, XDB1 and XDB2 1.65 pF of MIM each to the
-buffer's lines, and XDP on vbpc and XDN on vbnc about 3.3 pF of hv gate oxide each; XDN is
-drawn as 2.5 um fingers, because the channel resistance of 10 um fingers made it a noise source
-at 15 MHz. Every capacitor of the bias block, loop follower and buffer, with its largest
+no wake bypass. XDPB on vbp, XDP on vbpc and XDN on vbnc each add about 3.3 pF of hv gate
+oxide, and XDB1 and XDB2 1.65 pF of MIM each to the buffer's lines. XDPB and XDN are drawn as
+2.5 um fingers, because the channel resistance of 10 um fingers made them noise sources at
+15 MHz. Every capacitor of the bias block, loop follower and buffer, with its largest
 voltage, area and the row that needs it, is listed in doc/capacitors.md with the floor plan
 estimate of the strip beside tia_core.
 

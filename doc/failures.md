@@ -459,15 +459,18 @@ stretch, and 62 to 64 those on the THD stretch.
     MOS decoupling and 5.5 pF of MIM, 231 % of the strip's device level by the estimate of
     doc/capacitors.md. Without any one decoupling capacitor the supply rejection at ss_hot
     rose from 261 to 309 (vbnc), 335 (the buffer's two lines), 404 (vbpc) or 438 nA/V (vbp)
-    (psrr bench, runs P1 to P4 of 2026-12-24, extracted core). Fix, in part: the vbp and
-    buffer lines' 6.6 pF of decoupling became MIM, which can lie over the strip's devices and
-    has no channel resistance; the vbn filter became an lv gate (2 pF in 160 um2; vbn stays
-    under 1.13 V); the vbp and vbn filter resistors shrank from 170 to 40 um, whose corners
-    (0.3 and 0.7 MHz) still leave their mirrors' noise far below the band's. Supply rejection
-    192 / 235 / 207 nA/V at tt / ss_hot / ff_hot, noise at ff_hot 204.0 fA/rtHz, stress_hv
-    3.297 V at ff_hot (runs H of 2026-12-24). Left: the device level is 151 % of the strip,
-    and the rest of the excess is the decoupling of the two cascode gate lines, vbpc and vbnc
-    (entry 77).
+    (psrr bench, runs P1 to P4 of 2026-12-24, extracted core). Fix, in part: the buffer
+    lines' 3.3 pF of decoupling became MIM, which can lie over the strip's devices; the vbn
+    filter became an lv gate (2 pF in 160 um2; vbn stays under 1.13 V); the vbp and vbn
+    filter resistors shrank from 170 to 40 um, whose corners (0.3 and 0.7 MHz) still leave
+    their mirrors' noise far below the band's. Supply rejection 187 / 242 / 189 nA/V at tt /
+    ss_hot / ff_hot, noise at ff_hot 204.2 fA/rtHz, stress_hv 3.296 V at ff_hot (runs Hc of
+    2026-12-24). vbp's 3.3 pF went to MIM as well at first, and flatness then read 1.507 dB
+    at ss_hot sample 12, over the row's 1.5 dB (clean-clone CI run of 2026-12-24 04:37); with
+    the vbn or vbp filter resistor back at 170 um it stayed at 1.50 to 1.51 dB, and with
+    XDPB back as hv gate it is 1.31 dB (ac bench, ss_hot, 20 samples, runs Ha to Hd), so
+    XDPB stays MOS gate. Left: the device level is 189 % of the strip, and the excess is the
+    decoupling of vbp and of the two cascode gate lines, vbpc and vbnc (entry 77).
 77. **The cascode gate lines' own drive broke a rating at pd entry.** Attempt at the rest of
     entry 76: vbpc from its diode at 300 uA (1/gm about 1.7 kohm) and vbnc from its stack at
     200 uA on the filtered vbp, both with no filter and no decoupling. Together they held the
