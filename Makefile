@@ -7,7 +7,7 @@ PYTHON        := $(VENV)/bin/python
 PACKAGES      := numpy scipy pytest matplotlib gdstk
 BENCH         ?= ac
 CORNER        ?= tt
-JOBS          ?= $(shell nproc)
+JOBS          ?= $(shell env -u OMP_NUM_THREADS nproc)
 CONFIGS       := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 export OMP_NUM_THREADS := 1
 
