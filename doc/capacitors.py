@@ -313,8 +313,8 @@ against its drawn {core_area:,.0f} um2.
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--build", default=os.path.join(ROOT, "build", "signoff"))
-    ap.add_argument("--run", required=True, help="the sign-off run's name, e.g. 'signoff run "
-                                                  "of 2026-12-24 06:00'")
+    ap.add_argument("--run", required=True, help="the sign-off run's date and time, e.g. "
+                                                  "'2026-12-24 06:00'")
     args = ap.parse_args(argv)
     print(write(args.build, args.run))
 

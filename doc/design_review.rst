@@ -265,12 +265,14 @@ the test or run that would fail if it came back.
      - Mended at the cause the runs found: the power-down hold of vctrl had a second state at
        RF's turn-on point, which it kept after a power-up, so the line stayed off at the
        release and its gate then lagged vctrl through its 300 kohm feed (failure 73). A
-       start-up device on pd makes the upper state the only one, 0.1 to 0.5 V above vctrl's
-       working level; the wake is 0.27 (ff_cold) to 1.00 us (ff_hot) on the extracted core (wake bench, 2026-12-24 03:37). The line then conducts in power-down, in's
-       held level no longer sets the wake, and the switch on in stays on pd (failure 75); a
+       start-up device on pd makes the upper state the only one, within 0.5 V of vctrl's
+       working level once settled (2.16 V at ff_hot to 2.79 V at ss_cold). The wake is 0.27 (ff_cold) to 1.00 us (ss_hot, ff_hot) and after an
+       active spell 0.27 to 0.93 us, at 3.97 uA of power-down current at ff_cold (sign-off run
+       of 2026-12-24 05:06, extracted core). The line then conducts in power-down, in's held
+       level no longer sets the wake, and the switch on in stays on pd (failure 75); a
        bypass of the gate feed was tried and not kept (failure 74).
      - Rows ``wake`` and ``wake_after_active`` at every corner in ``signoff/tia.toml``, and
-       ``idd_pd`` for the start-up's current.
+       ``supply_powerdown`` for the start-up's current.
    * - R20
      - The strip beside tia_core (3,878 um2) cannot hold the bias block's, loop follower's and
        buffer's 5.5 pF of MIM and 13.2 pF of hv gate decoupling with their devices.
@@ -294,7 +296,9 @@ the test or run that would fail if it came back.
        the wake and function benches take 4 ns steps with a step pacer in their records; each
        bench's cost at tt is in the README. The figures agree with the longer benches within
        0.2 % (failures 68 and 69).
-     - The clean-clone CI runs of 2026-12-24 with an empty HOME (15 min 55 s and 18 min 27 s).
+     - The clean-clone CI runs of 2026-12-24 with an empty HOME: 15 min 55 s and 18 min 27 s
+       before the wake repair, 17 min 32 s and 17 min 5 s after it (commits 330b993 and
+       4089b8d); ``make run`` on eight cores as the README gives it.
    * - L13
      - With 1 nF from vctrl to vss the supply rejection moved only from 206.7 to 202.8 nA/V at
        tt: the input node carries the ripple, not vctrl.

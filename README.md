@@ -32,7 +32,7 @@ The channel `tia_channel` has the ports listed in the following table.
 | port | direction | function |
 |---|---|---|
 | in | input | element bottom electrode; its DC is set inside, the element bias is the bench's |
-| out | output | buffer output, drives 2 pF; DC 1.703 V (ff_hot) to 1.998 V (ss_cold) in the ac bench of the sign-off run of 2026-12-24 01:03, extracted core |
+| out | output | buffer output, drives 2 pF; DC 1.703 V (ff_hot) to 1.998 V (ss_cold) in the ac bench of the sign-off run of 2026-12-24 05:06, extracted core |
 | iref | input | 20 uA into the pin |
 | pd | input | power-down, active high, 1.2 V logic |
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V |
@@ -52,59 +52,59 @@ schematic. The table is written by doc/results_table.py from the sign-off run na
 
 | row | limit | at tt | worst (where) | status | source |
 |---|---|---|---|---|---|
-| function_typical | 0.75 to 1.3 Mohm | 1.036 | 1.036 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| function | 0.75 to 1.3 Mohm | 1.036 | 0.9123 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| transimpedance | 0.75 to 1.3 Mohm | - | 1.176 (ss_cold sample 16) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| bandwidth | >= 18 MHz | - | 25.46 (ss_hot sample 16) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| peaking | <= 2 dB | 0.8847 | 0.8847 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| tia_loop_stability | >= 45 deg | 70.08 | 68.24 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| replica_loop_stability | >= 50 deg | 88.62 | 70.15 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| noise | <= 300 fA/rtHz | 184.4 | 204.2 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| noise_stretch | <= 200 fA/rtHz | 184.4 | 204.2 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| compression | >= 400 nA pp | 1270 | 846.2 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| thd_stretch | <= -40 dBc | -39.77 | -34.68 (ss_cold) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| dynamic_range | >= 40 dB | 58.22 | 53.78 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| model_agreement | <= 1.5 dB | 0.293 | 0.3262 (ss_cold) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| supply_active | <= 4.5 mA | 3.213 | 3.213 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| supply_powerdown | <= 5 uA | 2.135 | 3.096 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| wake | <= 2 us | 1.133 | 1.867 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| wake_after_active | <= 2 us | 0.4667 | 1 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| overload | <= 0.5 us | 0.2 | 0.2 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| flatness | <= 1.5 dB | - | 1.451 (ss_hot sample 16) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| bandwidth_electrode | >= 18 MHz | 28.5 | 24.1 (ss_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| noise_electrode | <= 300 fA/rtHz | 196.9 | 217.8 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| psrr | <= 100 nA/V | 206 | 260.7 (ss_hot) | pending | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
-| stress_hv | <= 3.3 V | 2.991 | 3.296 (ff_hot) | met | schematic, signoff run of 2026-12-24 01:03 |
-| stress_hv_length | <= 0 devices | 0 | 0 (tt) | met | schematic, signoff run of 2026-12-24 01:03 |
-| stress_lv | <= 1.32 V | 1.054 | 1.129 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 01:03 |
-| reference_tc | -300 to 300 ppm/K | -15.87 | -38.16 (ss_cold) | met | schematic, signoff run of 2026-12-24 01:03 |
-| reference_tc_applied | <= -1500 ppm/K | -2266 | -2266 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 01:03 |
-| saturation | >= 0 mV | 660.6 | 20 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 01:03 |
-| replica_loop_crossing | >= 50 deg | - | 125 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 01:03 |
-| rf_dc | 0.8 to 1.25 Mohm | 0.9556 | 0.8426 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 01:03 |
+| function_typical | 0.75 to 1.3 Mohm | 1.033 | 1.033 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| function | 0.75 to 1.3 Mohm | 1.033 | 0.9108 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| transimpedance | 0.75 to 1.3 Mohm | - | 0.8743 (ff_cold sample 16) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| bandwidth | >= 18 MHz | - | 25.99 (ss_hot sample 13) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| peaking | <= 2 dB | 0.8813 | 0.8813 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| tia_loop_stability | >= 45 deg | 70.09 | 68.21 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| replica_loop_stability | >= 50 deg | 88.79 | 70.3 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| noise | <= 300 fA/rtHz | 184.5 | 204.2 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| noise_stretch | <= 200 fA/rtHz | 184.5 | 204.2 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| compression | >= 400 nA pp | 1269 | 846.4 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| thd_stretch | <= -40 dBc | -39.82 | -34.74 (ss_cold) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| dynamic_range | >= 40 dB | 58.19 | 53.78 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| model_agreement | <= 1.5 dB | 0.302 | 0.3316 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| supply_active | <= 4.5 mA | 3.222 | 3.222 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| supply_powerdown | <= 5 uA | 2.478 | 3.968 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| wake | <= 2 us | 0.5333 | 1 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| wake_after_active | <= 2 us | 0.3333 | 0.9333 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| overload | <= 0.5 us | 0.2 | 0.2 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| flatness | <= 1.5 dB | - | 1.312 (ss_hot sample 13) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| bandwidth_electrode | >= 18 MHz | 28.5 | 24.12 (ss_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| noise_electrode | <= 300 fA/rtHz | 197.1 | 217.9 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| psrr | <= 100 nA/V | 187.4 | 241.5 (ss_hot) | pending | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| stress_hv | <= 3.3 V | 2.989 | 3.296 (ff_hot) | met | schematic, signoff run of 2026-12-24 05:06 |
+| stress_hv_length | <= 0 devices | 0 | 0 (tt) | met | schematic, signoff run of 2026-12-24 05:06 |
+| stress_lv | <= 1.32 V | 1.051 | 1.127 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 05:06 |
+| reference_tc | -300 to 300 ppm/K | -15.2 | -38.16 (ss_cold) | met | schematic, signoff run of 2026-12-24 05:06 |
+| reference_tc_applied | <= -1500 ppm/K | -2256 | -2256 (tt) | met | schematic, signoff run of 2026-12-24 05:06 |
+| saturation | >= 0 mV | 665.5 | 20.19 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 05:06 |
+| replica_loop_crossing | >= 50 deg | - | 124.8 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 05:06 |
+| rf_dc | 0.8 to 1.25 Mohm | 0.9556 | 0.8426 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
 
-The model bench at each corner gives the figures in the following table, beside the transistors' (signoff run of 2026-12-24 01:03, block benches and channel on the drawn core extracted, the rest schematic). The transistors' transimpedance is the ac bench's, their noise the channel's .noise, their 1 dB point the linearity bench's, and their dynamic range is computed from those two as the model's is. The table is written by `doc/results_table.py RUN --model`.
+The model bench at each corner gives the figures in the following table, beside the transistors' (signoff run of 2026-12-24 05:06, block benches and channel on the drawn core extracted, the rest schematic). The transistors' transimpedance is the ac bench's, their noise the channel's .noise, their 1 dB point the linearity bench's, and their dynamic range is computed from those two as the model's is. The table is written by `doc/results_table.py RUN --model`.
 
 | corner | Zt 15 MHz model / transistors (Mohm) | noise model / transistors (fA/rtHz) | noise error (dB) | 1 dB point model / transistors (nA pp) | dynamic range model / transistors (dB) |
 |---|---|---|---|---|---|
-| tt | 1.035 / 1.036 | 190.8 / 184.4 | 0.29 | 1390 / 1270 | 58.2 / 57.7 |
-| ss_cold | 1.116 / 1.117 | 177.5 / 170.9 | 0.33 | 930 / 1035 | 55.4 / 56.6 |
-| ss_hot | 1.127 / 1.105 | 200.1 / 192.7 | 0.33 | 875 / 846 | 53.8 / 53.8 |
-| ff_cold | 0.909 / 0.914 | 186.4 / 180.9 | 0.26 | 1579 / 1418 | 59.5 / 58.9 |
-| ff_hot | 0.934 / 0.927 | 210.3 / 204.2 | 0.26 | 1335 / 1146 | 57.0 / 56.0 |
+| tt | 1.036 / 1.035 | 191.0 / 184.5 | 0.30 | 1388 / 1269 | 58.2 / 57.7 |
+| ss_cold | 1.118 / 1.118 | 177.7 / 171.0 | 0.33 | 1073 / 1036 | 56.6 / 56.6 |
+| ss_hot | 1.129 / 1.106 | 200.3 / 192.8 | 0.33 | 875 / 846 | 53.8 / 53.8 |
+| ff_cold | 0.909 / 0.913 | 186.8 / 181.0 | 0.27 | 1574 / 1416 | 59.5 / 58.8 |
+| ff_hot | 0.934 / 0.926 | 210.7 / 204.2 | 0.27 | 1330 / 1145 | 57.0 / 55.9 |
 
 The ac bench at the five corners without mismatch, same run, gives the figures in the following
 table (drawn core extracted, the rest schematic).
 
 | corner | vctrl (V) | Zt at 15 MHz (Mohm) | bandwidth (MHz) | peaking (dB) | flatness (dB) |
 |---|---|---|---|---|---|
-| tt | 2.300 | 1.036 | 31.2 | 0.88 | 0.53 |
-| ss_cold | 2.300 | 1.117 | 30.4 | 0.84 | 0.54 |
-| ss_hot | 2.503 | 1.105 | 26.6 | 0.62 | 1.16 |
-| ff_cold | 2.150 | 0.914 | 34.6 | 0.86 | 0.32 |
-| ff_hot | 2.389 | 0.927 | 30.6 | 0.85 | 0.77 |
+| tt | 2.300 | 1.035 | 31.2 | 0.88 | 0.54 |
+| ss_cold | 2.300 | 1.118 | 30.4 | 0.85 | 0.54 |
+| ss_hot | 2.503 | 1.106 | 26.6 | 0.63 | 1.16 |
+| ff_cold | 2.150 | 0.913 | 34.6 | 0.85 | 0.33 |
+| ff_hot | 2.389 | 0.926 | 30.6 | 0.84 | 0.78 |
 
-With mismatch the transimpedance spans 0.878 Mohm (ff_cold) to 1.176 Mohm (ss_cold), inside the
+With mismatch the transimpedance spans 0.874 Mohm (ff_cold) to 1.146 Mohm (ss_cold), inside the
 0.825 to 1.18 Mohm band that is 10 % inside both limits. The stress rows hold hv devices to the
 process specification's 3.3 V on gate-source, gate-drain, gate-bulk and drain-source, count no
 drain- or source-to-bulk junction (rated 12 V, BVDSS 5.3 V) and fail any hv NMOS under 0.6 um or
@@ -114,14 +114,14 @@ crossing with vctrl highest (ss, low passives, 70 C, 3.0 V) is kept as a corner 
 signoff/tia_schematic.toml, where its saturation margin is 20 mV.
 
 Three own rows go beyond the specification, and the datasheet's section 8 gives them at each
-corner (sign-off run of 2026-12-24 01:03, drawn core extracted, the stress bench on the
-schematic). Supply ripple referred to the input is 205 (ff_hot) to 261 nA/V (ss_hot) against the
+corner (sign-off run of 2026-12-24 05:06, drawn core extracted, the stress bench on the
+schematic). Supply ripple referred to the input is 187 (tt) to 242 nA/V (ss_hot) against the
 row's 100 nA/V, and the row stands in signoff/pending after three recorded attempts. After a
 transmit burst of three periods of 20 uA pp at 15 MHz the tone is back within 1 dB in 0.133
 to 0.2 us, and the stress bench carries the same burst, with the feedback line's gate at
-3.264 V at the vctrl-highest crossing. With 200 fF more at in, for an electrode whose
+3.265 V at the vctrl-highest crossing. With 200 fF more at in, for an electrode whose
 capacitance would come on top of the pad's, the bandwidth is at least 24.1 MHz (ss_hot) and the
-noise at most 217.8 fA/rtHz (ff_hot).
+noise at most 217.9 fA/rtHz (ff_hot).
 
 ## 3. Model
 
@@ -156,9 +156,15 @@ The core's figures against its budget and the element are listed in the followin
 | bounding box | 69.96 um x 84.61 um | |
 | area | 5,919 um2 | at most 6,000 um2 |
 | share of the 70 x 140 um element (9,800 um2) | 60.4 % | the rest for bias, loop follower and buffer |
-| RF at DC set by the replica loop (row rf_dc), extracted, sign-off run of 2026-12-24 01:08 | 0.843 (ff_cold) to 1.080 (ss_hot) Mohm | 0.8 to 1.25 Mohm |
+| RF at DC set by the replica loop (row rf_dc), extracted, sign-off run of 2026-12-24 05:09 | 0.843 (ff_cold) to 1.080 (ss_hot) Mohm | 0.8 to 1.25 Mohm |
 
 The picture is made by doc/render_layout.py (`make layout-png`) from the built GDS.
+
+The bias block, the loop follower and the buffer are not drawn yet. Their capacitors and the
+floor plan estimate of the 70 x 55.4 um strip beside tia_core are listed in doc/capacitors.md
+(`make capacitors`, from the sign-off run of 2026-12-24 05:06): the three leaves need about
+189 % of the strip's device level, the excess being the hv MOS decoupling of vbp, vbpc and
+vbnc, which the supply rejection at ss_hot and the flatness need (doc/failures.md 76 and 77).
 
 ## 5. Commands
 
@@ -172,7 +178,8 @@ signoff/tia.toml at tt through `signoff sim`, with the rows' mismatch samples, a
 runs in build/signoff/tia.tt. It exits non-zero while any row misses at tt: today the supply
 rejection row (psrr) does, and it stands with its figure and reason in signoff/pending. The
 misses are printed at the end of its output as `row NAME, missed`. It runs on as many cores
-as the machine has (JOBS, default `nproc`); MAKE_RUN_TIME. `make check` is the test command
+as the machine has (JOBS, default `nproc`): on a fresh clone with an empty HOME it took 4 min
+3 s on eight cores, the venv's build included (2026-12-24). `make check` is the test command
 that CI runs: pytest, then `signoff run` on each configuration in signoff/.
 
 Both commands create build/venv when it is missing. It is made over the Python that carries
@@ -196,7 +203,7 @@ The other targets are listed in the following table. JOBS sets the cores that `m
 | `make sim BENCH=ac CORNER=tt` | one bench at one corner through `signoff sim` (BENCH=model runs the model bench) |
 | `make linearity` | the long linearity sweep at the five corners, recorded in doc/linearity.md |
 | `make datasheet` | doc/datasheet.md and its plots from the last whole sign-off run |
-| `make capacitors RUN="signoff run of DATE"` | doc/capacitors.md, the capacitor table and the strip's floor plan estimate, from the last whole sign-off run |
+| `make capacitors RUN="DATE TIME"` | doc/capacitors.md, the capacitor table and the strip's floor plan estimate, from the last whole sign-off run |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in doc/crossings.md |
 | `make tables` | the gm/ID tables under build/tables/ that the sizes cite |
 

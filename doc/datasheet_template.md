@@ -174,12 +174,14 @@ pulled toward vhold, near its active level, by an hv switch on pd, which at vlog
 conducts only nanoamperes. xo is clamped a V_T above vss to keep the loop follower off and fb
 at the level of in, and a clamp at the follower sinks the load's decaying current when pd
 rises, which keeps xo below 3.3 V. The replica OTA is off, and a hold current through three
-diodes holds vctrl near its working level, about 0.1 to 0.5 V above it and well below vdd; a
+diodes holds vctrl within about 0.5 V of its working level and well below vdd; a
 start-up device on pd makes this the hold's only state, whether the power-down follows the
 supply ramp or an active spell. The feedback device therefore conducts in power-down, so fb
 and in share one level, which the divider lifts while vctrl comes up and the switch then
-lowers over about a millisecond at ss. The nodes under the replica's PMOS sources are tied to
-a low level, so no hv PMOS sees the full supply.
+lowers over about a millisecond at ss. After the supply ramp the hold takes vctrl to its level
+in about 30 us at tt, 50 us at ss_cold and 200 us at ff_hot, so after the wake bench's 20 us
+of power-down vctrl is still on its way at ff_hot. The nodes under the replica's PMOS sources
+are tied to a low level, so no hv PMOS sees the full supply.
 
 When pd falls, a one-shot bypasses the filter resistors of vbp and vbn for a short time, so the
 bias lines do not wait for their filters, and the replica loop returns vctrl to its working
