@@ -483,5 +483,13 @@ stretch, and 62 to 64 those on the THD stretch.
     the load still conducts, and its drain-source reaches 3.59 V at ff_hot and ff_cold
     (stress bench, schematic, full run of 2026-12-24); 1 to 3.3 pF of MIM on vbpc left
     3.57 V. The follower's drain-gate margin of entry 61 also went, to 3.319 V at the
-    release at ff_hot. Not kept. A pd level for vbpc that does not depend on the diode's
-    width (a narrow pd-only diode beside the wide one) is the next step.
+    release at ff_hot. Not kept. A second try (runs J1 to J4 of 2026-12-24, schematic) kept
+    the narrow vbpc diode always on and switched the wide one by a PMOS on vbp_r: the rating
+    at pd entry still broke (3.58 V), and the runs showed the cause was vbnc, not vbpc. The
+    stack's source on the filtered vbp keeps its 200 uA for microseconds after pd rises,
+    the 1 um pd pull-down cannot hold vbnc, so the cascode and the input device pull xo to
+    vss while the load's cascode is off. A 10 um pull-down cured that (3.29 V on the load's
+    cascode at ff_hot), but then vbnc fell ahead of the load and xo overshot to 3.34 V at pd
+    entry at ff_cold (entry 28's case), and to 3.34 V at ff_hot with a 20 um one; the
+    follower's drain-gate stayed at 3.32 V at the release at ff_hot. Next: a vbnc stack
+    whose source stops with pd, fed through a filter that keeps its noise out of the band.
