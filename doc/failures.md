@@ -491,5 +491,12 @@ stretch, and 62 to 64 those on the THD stretch.
     vss while the load's cascode is off. A 10 um pull-down cured that (3.29 V on the load's
     cascode at ff_hot), but then vbnc fell ahead of the load and xo overshot to 3.34 V at pd
     entry at ff_cold (entry 28's case), and to 3.34 V at ff_hot with a 20 um one; the
-    follower's drain-gate stayed at 3.32 V at the release at ff_hot. Next: a vbnc stack
-    whose source stops with pd, fed through a filter that keeps its noise out of the band.
+    follower's drain-gate stayed at 3.32 V at the release at ff_hot. With the stack's source
+    on vbp_r through its own 40 um filter and 1 pF (runs J5, J6), a 4 um pull-down held pd
+    entry at 3.14 V at ff_cold, with 174 nA/V at ss_hot and 215.9 fA/rtHz at ff_hot, but
+    the follower's drain-gate in power-down and at the release reached 3.321 V at ff_hot:
+    xo sits at the core clamp's 0.23 to 0.25 V there while the follower's drain floats to
+    3.55 V, the thin margin of entry 61, which the new lines' timing takes 20 mV further. A
+    0.3u/40u sink on the follower's drain held that drain lower in power-down but saw
+    3.36 V drain-source itself right after the release (runs J7, K1). Not kept. The next
+    step is a higher power-down level of xo, in the drawn core's clamp.
