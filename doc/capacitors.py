@@ -17,15 +17,16 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
 
 import gmid  # noqa: E402
 import stress  # noqa: E402
+from datasheet import table  # noqa: E402
 
 LEAVES = ["tia_bias", "tia_sf", "tia_buf"]
 STRESS_CORNERS = ["ff_cold", "ff_hot", "x_ss_hot_low"]
 SUPPLIES = {"vdd", "vss", "0"}
 STRIP_UM = (70.0, 55.4)
-ELEMENT_UM2 = 70.0 * 140.0
 OUT = os.path.join(ROOT, "doc", "capacitors.md")
 
 # --- footprint rules (um) -----------------------------------------------------------------
@@ -58,6 +59,7 @@ NEEDS = {
     "XCT": "the wake one-shot's timing",
     "XOVC": "overload: the burst's first edge turns the fb clamp on (failure 58)",
 }
+# the netlists are read lower-case
 NEEDS_BY_NAME = {k.lower(): (k, v) for k, v in NEEDS.items()}
 KIND_MODELS = {"cap_cmim": "MIM", "sg13_hv_nmos": "hv NMOS gate",
                "sg13_hv_pmos": "hv PMOS gate", "sg13_lv_nmos": "lv NMOS gate"}
@@ -114,7 +116,7 @@ def instances(leaf):
         params = dict(re.findall(r"(\w+)=([0-9.]+)u?", text))
         w = float(params.get("w", 0))
         l = float(params.get("l", 0))
-        rows.append((name.upper(), nodes, model, w, l, int(params.get("ng", 1))))
+        rows.append((name, nodes, model, w, l, int(params.get("ng", 1))))
     return rows
 
 
@@ -150,24 +152,22 @@ def worst_voltages(rows, build):
             raise SystemExit(f"capacitors.py: missing {path}; run signoff/tia_schematic.toml")
         names, data = stress.read_transient(path)
         col = {n: i for i, n in enumerate(names)}
+
+        def volt(node, r):
+            """A node's record: the channel's net, else the leaf's own node."""
+            if node in stress.GROUND or node == "vss":
+                return 0.0
+            key = f"x1.{node}" if f"x1.{node}" in col else f"x1.x{r['leaf'][4:]}.{node}"
+            if node == "vdd":
+                key = "vdd"
+            if key not in col:
+                raise SystemExit(f"capacitors.py: {path}: no record of {r['name']}'s node "
+                                 f"{node} (looked for {key})")
+            return data[:, col[key]]
+
         for r in rows:
-            flat = []
-            for node in r["nodes"]:
-                if node in stress.GROUND or node == "vss":
-                    flat.append(None)
-                    continue
-                key = f"x1.{node}" if f"x1.{node}" in col else \
-                      f"x1.x{r['leaf'][4:]}.{node}"
-                if node == "vdd":
-                    key = "vdd"
-                if key not in col:
-                    raise SystemExit(f"capacitors.py: {path}: no record of {r['name']}'s node "
-                                     f"{node} (looked for {key})")
-                flat.append(data[:, col[key]])
-            zero = np.zeros(len(data))
-            diff = (flat[0] if flat[0] is not None else zero) - \
-                   (flat[1] if flat[1] is not None else zero)
-            v = float(np.max(np.abs(diff)))
+            a, b = (volt(node, r) for node in r["nodes"])
+            v = float(np.max(np.abs(a - b)))
             if r["name"] not in found or v > found[r["name"]][0]:
                 found[r["name"]] = (v, corner)
     return found
@@ -212,18 +212,15 @@ def core_free_mim(gds):
     for p in core.polygons:
         if (p.layer, p.datatype) in ((67, 0), (126, 0), (36, 0)):
             (a0, b0), (a1, b1) = p.bounding_box()
-            used[max(0, int((b0 - MIM_SPACE - y0) / step)):int(np.ceil((b1 + MIM_SPACE - y0) / step)),
-                 max(0, int((a0 - MIM_SPACE - x0) / step)):int(np.ceil((a1 + MIM_SPACE - x0) / step))] = True
+            i0 = max(0, int((a0 - MIM_SPACE - x0) / step))
+            i1 = int(np.ceil((a1 + MIM_SPACE - x0) / step))
+            j0 = max(0, int((b0 - MIM_SPACE - y0) / step))
+            j1 = int(np.ceil((b1 + MIM_SPACE - y0) / step))
+            used[j0:j1, i0:i1] = True
     return float((~used).sum()) * step * step, (x1 - x0) * (y1 - y0)
 
 
 # --- document -----------------------------------------------------------------------------
-def table(header, rows):
-    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    out += ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
-    return "\n".join(out)
-
-
 def write(build, run_name):
     dens = densities()
     rows = capacitors()
@@ -236,7 +233,7 @@ def write(build, run_name):
         totals[kind][0] += value
         totals[kind][1] += r["area"]
         v, corner = volts[r["name"]]
-        name, need = NEEDS_BY_NAME.get(r["name"].lower(), (r["name"], ""))
+        name, need = NEEDS_BY_NAME.get(r["name"], (r["name"], ""))
         cap_rows.append([r["leaf"], name, f"{r['line']} to {r['to']}", f"{value:.2f}", kind,
                          f"{v:.2f} ({corner})", f"{r['area']:,.0f}", need])
     total_rows = [[k, f"{v[0]:.2f}", f"{v[1]:,.0f}"] for k, v in sorted(totals.items())]
