@@ -4,7 +4,9 @@ stress: terminal-pair voltages over the supply ramp, power-down and an active sp
 * ------------------------------------------------------------------------------------------
 * pd is high through the supply ramp, so the first operating point (vdd at 0) solves
 * directly. The windows of measure/stress.py follow this timing: ramp 0 to 10 us, pd
-* 10 to 20 and 35 to 50 us, active 20 to 35 us with a transmit burst at 30 us.
+* 10 to 20, 35 to 37 and 45 to 50 us, active 20 to 35 us with a transmit burst at 30 us
+* and 37 to 45 us. The release at 37 us follows 2 us of power-down after an active spell,
+* when the load's lines are still on their way to vdd; the one at 20 us follows the ramp.
 .include circuits/tia_channel.spice
 
 * --- supply ramp --------------------------------------------------------------------------
@@ -27,7 +29,8 @@ Ibst2 el    in    dc 0 sin(0 -10u 15meg 30.2u)
 Iref  0     iref  PWL(0 0 10u 20u)
 Rsrc  iref  0     10meg
 Csrc  iref  0     1p
-Vpd   pds   0     PWL(0 {vlogic} 20u {vlogic} 20.002u 0 35u 0 35.002u {vlogic})
+Vpd   pds   0     PWL(0 {vlogic} 20u {vlogic} 20.002u 0 35u 0 35.002u {vlogic}
++                       37u {vlogic} 37.002u 0 45u 0 45.002u {vlogic})
 Rpd   pds   pd    1k
 
 * --- channel ------------------------------------------------------------------------------

@@ -37,7 +37,7 @@ PAIRS = {"hv": [("d", "g"), ("d", "s"), ("g", "s"), ("g", "b")],
 RATED_LENGTH = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
-DEFAULT_WINDOWS = {"ramp": "0:10", "pd": "10:20,35:50", "active": "20:35"}
+DEFAULT_WINDOWS = {"ramp": "0:10", "pd": "10:20,35:37,45:50", "active": "20:35,37:45"}
 WINDOW_ORDER = ["ramp", "pd", "active"]
 SAVE_BEGIN = "* begin save list (written by measure/stress.py --update-deck)"
 SAVE_END = "* end save list"

@@ -77,21 +77,21 @@ def signals(t, swap=False, hi=3.1, lo=2.0):
     rises to 1.5 V in the ramp. XL (gate c): c is +0.8 V at 5 us (ramp) and -1.0 V at 25 us
     (active): the worst is |-1.0| in the active window (a signed maximum would say 0.8 and
     the ramp). XQ (d q1, g q2, s q3, b q4): g-b reaches `hi` at 30 us (active; the other pairs
-    0.5 V less or lower) and d-g reaches `lo` at 40 us (pd; d-b lo - 0.2, d-s lo - 0.3); with
+    0.5 V less or lower) and d-g reaches `lo` at 47 us (pd; d-b lo - 0.2, d-s lo - 0.3); with
     swap the two values trade places, so the worst pair and window trade too.
     """
     if swap:
         hi, lo = lo, hi
     z = np.zeros_like(t)
-    p30, p40 = pulse(t, 30 * US, 1.0), pulse(t, 40 * US, 1.0)
+    p30, p47 = pulse(t, 30 * US, 1.0), pulse(t, 47 * US, 1.0)
     g1 = (np.minimum(t / (10 * US), 1) * 1.5 * (t < 10 * US)
           + pulse(t, 15 * US, 3.4) + pulse(t, 27 * US, 3.0))
     c = pulse(t, 5 * US, 0.8) - pulse(t, 25 * US, 1.0)
     return {"a": 1.0 + z, "x1.g1": g1, "x1.s1": 0.2 + z, "c": c,
-            "x1.q1": (hi - 0.5) * p30 + (lo + 1.0) * p40,
-            "x1.q2": hi * p30 + 1.0 * p40,
-            "x1.q3": (hi - 0.5) * p30 + 1.3 * p40,
-            "x1.q4": 1.2 * p40,
+            "x1.q1": (hi - 0.5) * p30 + (lo + 1.0) * p47,
+            "x1.q2": hi * p30 + 1.0 * p47,
+            "x1.q3": (hi - 0.5) * p30 + 1.3 * p47,
+            "x1.q4": 1.2 * p47,
             "vdd": 3.6 + z}
 
 
@@ -102,7 +102,7 @@ def make_case(d, drop=None, seed=3, swap=False, order=None):
         f.write(DECK)
     t = uneven_time(50 * US, 0.05 * US, seed)
     # samples exactly on every triangle's peak, so the answers are exact
-    t = np.unique(np.concatenate((t, np.array([5, 15, 25, 27, 30, 40]) * US)))
+    t = np.unique(np.concatenate((t, np.array([5, 15, 25, 27, 30, 47]) * US)))
     sig = signals(t, swap)
     names = order or list(sig)
     names = [n for n in names if n != drop]
@@ -170,7 +170,7 @@ def test_hv_max_picks_larger_device_in_both_orders(tmp_path):
     # must follow it whatever the order of the record's columns
     d = make_case(tmp_path)
     t = uneven_time(50 * US, 0.05 * US, 5)
-    t = np.unique(np.concatenate((t, np.array([5, 15, 25, 27, 30, 40]) * US)))
+    t = np.unique(np.concatenate((t, np.array([5, 15, 25, 27, 30, 47]) * US)))
     sig = signals(t, hi=3.6)
     for order in (list(sig), list(reversed(list(sig)))):
         write_raw(os.path.join(d, "stress.raw"), ["time"] + order, [t] + [sig[n] for n in order])
