@@ -47,37 +47,38 @@ Cload out   0     2p
 .save v(el) v(in) v(iref) v(out) v(pd) v(pds) v(vdd) v(x1.fb) v(x1.vbn) v(x1.vbnc) v(x1.vbp)
 + v(x1.vbpb) v(x1.vbpc) v(x1.vbpcb) v(x1.vctrl) v(x1.vhold) v(x1.xbias.bpn) v(x1.xbias.k1)
 + v(x1.xbias.k2) v(x1.xbias.kt) v(x1.xbias.kx1) v(x1.xbias.kx2) v(x1.xbias.n0c) v(x1.xbias.n1c)
-+ v(x1.xbias.n2c) v(x1.xbias.n2d) v(x1.xbias.n3c) v(x1.xbias.n4c) v(x1.xbias.n4m)
-+ v(x1.xbias.nb1) v(x1.xbias.nb2) v(x1.xbias.ntc) v(x1.xbias.nxc) v(x1.xbias.q1) v(x1.xbias.qh)
-+ v(x1.xbias.t) v(x1.xbias.vbn_r) v(x1.xbias.vbnc_r) v(x1.xbias.vbp_r) v(x1.xbias.vbpc_r)
-+ v(x1.xbias.vmid) v(x1.xbias.x) v(x1.xbuf.sb) v(x1.xcore.xcs.d1) v(x1.xcore.xcs.rl1)
-+ v(x1.xcore.xcs.rl2) v(x1.xcore.xcs.rl3) v(x1.xcore.xcs.rl4) v(x1.xcore.xcs.rl5)
-+ v(x1.xcore.xcs.rl6) v(x1.xcore.xcs.rlt) v(x1.xcore.xcs.sp) v(x1.xcore.xcs.xc)
-+ v(x1.xcore.xrep.a) v(x1.xcore.xrep.ar) v(x1.xcore.xrep.b) v(x1.xcore.xrep.da)
-+ v(x1.xcore.xrep.h1) v(x1.xcore.xrep.h2) v(x1.xcore.xrep.h4) v(x1.xcore.xrep.h5)
-+ v(x1.xcore.xrep.h6) v(x1.xcore.xrep.h7) v(x1.xcore.xrep.kb) v(x1.xcore.xrep.kc)
-+ v(x1.xcore.xrep.kd) v(x1.xcore.xrep.m) v(x1.xcore.xrep.mi) v(x1.xcore.xrep.nc)
-+ v(x1.xcore.xrep.r0) v(x1.xcore.xrep.r1) v(x1.xcore.xrep.r2) v(x1.xcore.xrep.r3)
-+ v(x1.xcore.xrep.r4) v(x1.xcore.xrep.r5) v(x1.xcore.xrep.r6) v(x1.xcore.xrep.r7)
-+ v(x1.xcore.xrep.ra1_1) v(x1.xcore.xrep.ra1_2) v(x1.xcore.xrep.ra1_3) v(x1.xcore.xrep.ra1_4)
-+ v(x1.xcore.xrep.ra1_5) v(x1.xcore.xrep.ra1_6) v(x1.xcore.xrep.ra1_7) v(x1.xcore.xrep.ra2_1)
-+ v(x1.xcore.xrep.ra2_2) v(x1.xcore.xrep.ra2_3) v(x1.xcore.xrep.ra2_4) v(x1.xcore.xrep.ra2_5)
-+ v(x1.xcore.xrep.ra2_6) v(x1.xcore.xrep.ra2_7) v(x1.xcore.xrep.ra3_1) v(x1.xcore.xrep.ra3_2)
-+ v(x1.xcore.xrep.ra3_3) v(x1.xcore.xrep.ra3_4) v(x1.xcore.xrep.ra3_5) v(x1.xcore.xrep.ra3_6)
-+ v(x1.xcore.xrep.ra3_7) v(x1.xcore.xrep.ra4_1) v(x1.xcore.xrep.ra4_2) v(x1.xcore.xrep.ra4_3)
-+ v(x1.xcore.xrep.ra4_4) v(x1.xcore.xrep.ra4_5) v(x1.xcore.xrep.ra4_6) v(x1.xcore.xrep.ra4_7)
-+ v(x1.xcore.xrep.rb1_1) v(x1.xcore.xrep.rb1_2) v(x1.xcore.xrep.rb1_3) v(x1.xcore.xrep.rb1_4)
-+ v(x1.xcore.xrep.rb1_5) v(x1.xcore.xrep.rb1_6) v(x1.xcore.xrep.rb1_7) v(x1.xcore.xrep.rb2_1)
-+ v(x1.xcore.xrep.rb2_2) v(x1.xcore.xrep.rb2_3) v(x1.xcore.xrep.rb2_4) v(x1.xcore.xrep.rb2_5)
-+ v(x1.xcore.xrep.rb2_6) v(x1.xcore.xrep.rb2_7) v(x1.xcore.xrep.rb3_1) v(x1.xcore.xrep.rb3_2)
-+ v(x1.xcore.xrep.rb3_3) v(x1.xcore.xrep.rb3_4) v(x1.xcore.xrep.rb3_5) v(x1.xcore.xrep.rb3_6)
-+ v(x1.xcore.xrep.rb3_7) v(x1.xcore.xrep.rb4_1) v(x1.xcore.xrep.rb4_2) v(x1.xcore.xrep.rb4_3)
-+ v(x1.xcore.xrep.rb4_4) v(x1.xcore.xrep.rb4_5) v(x1.xcore.xrep.rb4_6) v(x1.xcore.xrep.rb4_7)
-+ v(x1.xcore.xrep.sa) v(x1.xcore.xrep.sar) v(x1.xcore.xrep.tail) v(x1.xcore.xrf.g1)
-+ v(x1.xcore.xrf.g2) v(x1.xcore.xrf.g3) v(x1.xcore.xrf.g4) v(x1.xcore.xrf.gi)
-+ v(x1.xcore.xrf.n1) v(x1.xcore.xrf.n2) v(x1.xcore.xrf.n3) v(x1.xcore.xrf.n4)
-+ v(x1.xcore.xrf.n5) v(x1.xcore.xrf.n6) v(x1.xcore.xrf.n7) v(x1.xo) v(x1.xsf.ovg) v(x1.xsf.ovq)
-+ v(x1.xsf.pdr) v(x1.xsf.sd) v(x1.xsf.xcl)
++ v(x1.xbias.n2c) v(x1.xbias.n2d) v(x1.xbias.n3b) v(x1.xbias.n3c) v(x1.xbias.n4c)
++ v(x1.xbias.n4m) v(x1.xbias.nb1) v(x1.xbias.nb2) v(x1.xbias.ntc) v(x1.xbias.nxc)
++ v(x1.xbias.q1) v(x1.xbias.qh) v(x1.xbias.t) v(x1.xbias.vbn_r) v(x1.xbias.vbnc_r)
++ v(x1.xbias.vbp_r) v(x1.xbias.vbpc_r) v(x1.xbias.vmid) v(x1.xbias.x) v(x1.xbuf.sb)
++ v(x1.xcore.xcs.d1) v(x1.xcore.xcs.rl1) v(x1.xcore.xcs.rl2) v(x1.xcore.xcs.rl3)
++ v(x1.xcore.xcs.rl4) v(x1.xcore.xcs.rl5) v(x1.xcore.xcs.rl6) v(x1.xcore.xcs.rlt)
++ v(x1.xcore.xcs.sp) v(x1.xcore.xcs.xc) v(x1.xcore.xrep.a) v(x1.xcore.xrep.ar)
++ v(x1.xcore.xrep.b) v(x1.xcore.xrep.da) v(x1.xcore.xrep.h1) v(x1.xcore.xrep.h2)
++ v(x1.xcore.xrep.h4) v(x1.xcore.xrep.h5) v(x1.xcore.xrep.h6) v(x1.xcore.xrep.h7)
++ v(x1.xcore.xrep.kb) v(x1.xcore.xrep.kc) v(x1.xcore.xrep.kd) v(x1.xcore.xrep.m)
++ v(x1.xcore.xrep.mi) v(x1.xcore.xrep.nc) v(x1.xcore.xrep.r0) v(x1.xcore.xrep.r1)
++ v(x1.xcore.xrep.r2) v(x1.xcore.xrep.r3) v(x1.xcore.xrep.r4) v(x1.xcore.xrep.r5)
++ v(x1.xcore.xrep.r6) v(x1.xcore.xrep.r7) v(x1.xcore.xrep.ra1_1) v(x1.xcore.xrep.ra1_2)
++ v(x1.xcore.xrep.ra1_3) v(x1.xcore.xrep.ra1_4) v(x1.xcore.xrep.ra1_5) v(x1.xcore.xrep.ra1_6)
++ v(x1.xcore.xrep.ra1_7) v(x1.xcore.xrep.ra2_1) v(x1.xcore.xrep.ra2_2) v(x1.xcore.xrep.ra2_3)
++ v(x1.xcore.xrep.ra2_4) v(x1.xcore.xrep.ra2_5) v(x1.xcore.xrep.ra2_6) v(x1.xcore.xrep.ra2_7)
++ v(x1.xcore.xrep.ra3_1) v(x1.xcore.xrep.ra3_2) v(x1.xcore.xrep.ra3_3) v(x1.xcore.xrep.ra3_4)
++ v(x1.xcore.xrep.ra3_5) v(x1.xcore.xrep.ra3_6) v(x1.xcore.xrep.ra3_7) v(x1.xcore.xrep.ra4_1)
++ v(x1.xcore.xrep.ra4_2) v(x1.xcore.xrep.ra4_3) v(x1.xcore.xrep.ra4_4) v(x1.xcore.xrep.ra4_5)
++ v(x1.xcore.xrep.ra4_6) v(x1.xcore.xrep.ra4_7) v(x1.xcore.xrep.rb1_1) v(x1.xcore.xrep.rb1_2)
++ v(x1.xcore.xrep.rb1_3) v(x1.xcore.xrep.rb1_4) v(x1.xcore.xrep.rb1_5) v(x1.xcore.xrep.rb1_6)
++ v(x1.xcore.xrep.rb1_7) v(x1.xcore.xrep.rb2_1) v(x1.xcore.xrep.rb2_2) v(x1.xcore.xrep.rb2_3)
++ v(x1.xcore.xrep.rb2_4) v(x1.xcore.xrep.rb2_5) v(x1.xcore.xrep.rb2_6) v(x1.xcore.xrep.rb2_7)
++ v(x1.xcore.xrep.rb3_1) v(x1.xcore.xrep.rb3_2) v(x1.xcore.xrep.rb3_3) v(x1.xcore.xrep.rb3_4)
++ v(x1.xcore.xrep.rb3_5) v(x1.xcore.xrep.rb3_6) v(x1.xcore.xrep.rb3_7) v(x1.xcore.xrep.rb4_1)
++ v(x1.xcore.xrep.rb4_2) v(x1.xcore.xrep.rb4_3) v(x1.xcore.xrep.rb4_4) v(x1.xcore.xrep.rb4_5)
++ v(x1.xcore.xrep.rb4_6) v(x1.xcore.xrep.rb4_7) v(x1.xcore.xrep.sa) v(x1.xcore.xrep.sar)
++ v(x1.xcore.xrep.tail) v(x1.xcore.xrf.g1) v(x1.xcore.xrf.g2) v(x1.xcore.xrf.g3)
++ v(x1.xcore.xrf.g4) v(x1.xcore.xrf.gi) v(x1.xcore.xrf.n1) v(x1.xcore.xrf.n2)
++ v(x1.xcore.xrf.n3) v(x1.xcore.xrf.n4) v(x1.xcore.xrf.n5) v(x1.xcore.xrf.n6)
++ v(x1.xcore.xrf.n7) v(x1.xo) v(x1.xsf.ovg) v(x1.xsf.ovq) v(x1.xsf.pdr) v(x1.xsf.sd)
++ v(x1.xsf.xcl)
 * end save list
 .control
 * The largest step is 5 ns. With 20 ns the solver met the burst's first edge from a long

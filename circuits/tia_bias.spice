@@ -59,6 +59,13 @@ Cw_vbp vbp vdd 30f $ wire load (est.), shielded by vdd
 XN3    n3c    iref   vss    vss    sg13_hv_nmos w=6u   l=1u   ng=3
 XN3c   vbpc_r vmid   n3c    vss    sg13_hv_nmos w=24u  l=0.6u ng=3
 XN3k   n3c    vhold  vss    vss    sg13_hv_nmos w=0.3u l=6u
+* wake boost, 60 uA more while x is high
+* At the pd release the loop saturates low while in sits above its working level, and vbpc
+* must then be near its level, or the load's cascode sees up to 3.35 V drain-source (ss,
+* 3.6 V, 0 C). 60 uA brings vbpc down with vbnc; it dips up to 0.3 V under its level and is
+* back within 20 mV 0.4 us after x falls.
+XN3x   n3c    x      n3b    vss    sg13_hv_nmos w=6u   l=0.6u
+XN3b   n3b    iref   vss    vss    sg13_hv_nmos w=6u   l=1u   ng=3
 * diode at 20 uA/um, V_SG about 1.9 V (tt)
 XP3    vbpc_r vbpc_r vdd    vdd    sg13_hv_pmos w=3u   l=1u
 * pd sink, 0.3 to 1 uA, holds vbpc about 0.7 V below vdd

@@ -379,3 +379,9 @@ the test or run that would fail if it came back.
      - lesser
      - Mended in the architecture.
      - Nothing to run.
+   * - Case 5
+     - At 3.6 V, 0 C, a pd release after an active spell put 3.35 V on the load cascode's
+       drain-source.
+     - serious
+     - The vbpc leg doubles during the wake one-shot (failure 78).
+     - Own row ``stress_hv`` at x_ss_cold_high, x_tt_cold_high.

@@ -109,9 +109,11 @@ With mismatch the transimpedance spans 0.874 Mohm (ff_cold) to 1.146 Mohm (ss_co
 process specification's 3.3 V on gate-source, gate-drain, gate-bulk and drain-source, count no
 drain- or source-to-bulk junction (rated 12 V, BVDSS 5.3 V) and fail any hv NMOS under 0.6 um or
 hv PMOS under 0.5 um. The crossings of process, supply, temperature and passives that the five
-corners leave out were run once outside CI, and every row held there (doc/crossings.md); the
-crossing with vctrl highest (ss, low passives, 70 C, 3.0 V) is kept as a corner of
-signoff/tia_schematic.toml, where its saturation margin is 20 mV.
+corners leave out were run once outside CI, before the stress bench carried a release after an
+active spell, and every row held there (doc/crossings.md). Three crossings are kept as corners
+of signoff/tia_schematic.toml: the one with vctrl highest (ss, low passives, 70 C, 3.0 V), where
+the saturation margin is 20 mV, and slow and typical transistors at 3.6 V, 0 C, where the load's
+cascode comes closest to its drain-source rating at that release.
 
 Three own rows go beyond the specification, and the datasheet's section 8 gives them at each
 corner (sign-off run of 2026-12-24 05:06, drawn core extracted, the stress bench on the
@@ -213,7 +215,7 @@ The configurations are listed in the following table.
 |---|---|---|
 | signoff/tia.toml | models | the locked rows, with the drawn core extracted and the rest schematic |
 | signoff/tia_core.toml | analog | the drawn core: DRC, LVS, extraction, RF at DC, area |
-| signoff/tia_schematic.toml | models | own rows that read devices inside the core (stress, saturation, reference) on the schematic, and the vctrl-highest crossing |
+| signoff/tia_schematic.toml | models | own rows that read devices inside the core (stress, saturation, reference) on the schematic, and three crossings |
 
 `signoff run` starts every run of a configuration at once, in the order of its rows, on a
 pool of as many threads as there are cores, and `make signoff` runs the configurations one
@@ -237,9 +239,9 @@ and the runs shared the machine with other jobs, so a figure can move by a fifth
 | overload | tia | transient of 3.7 us from the operating point | 68 | 5 |
 | psrr | tia | two AC sweeps | 16 | 5 |
 | model | tia | block benches, 12 swing transients, the channel's noise and AC | 210 | 5 |
-| stress | tia_schematic | transient of 50 us from the supply ramp, 5 ns largest step | 28 | 6 |
-| saturation | tia_schematic | operating point | 3 | 6 |
-| reference | tia_schematic | three operating points | 7 | 6 |
+| stress | tia_schematic | transient of 50 us from the supply ramp, 5 ns largest step | 57 | 8 |
+| saturation | tia_schematic | operating point | 14 | 8 |
+| reference | tia_schematic | three operating points | 37 | 8 |
 | replica_loop | tia_schematic | AC loop gain | 7 | 1 |
 | core_rf | tia_core | DC sweep | 7 | 5 |
 

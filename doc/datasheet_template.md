@@ -183,9 +183,9 @@ in about 30 us at tt, 50 us at ss_cold and 200 us at ff_hot, so after the wake b
 of power-down vctrl is still on its way at ff_hot. The nodes under the replica's PMOS sources
 are tied to a low level, so no hv PMOS sees the full supply.
 
-When pd falls, a one-shot bypasses the filter resistors of vbp and vbn for a short time, so the
-bias lines do not wait for their filters, and the replica loop returns vctrl to its working
-level.
+When pd falls, a one-shot bypasses the filter resistors of vbp and vbn and doubles the vbpc leg
+for a short time, so the bias lines do not wait for their filters, and the replica loop returns
+vctrl to its working level.
 
 The supply current powered down, the held levels and the wake times are listed in the following
 table. The wake time runs from pd falling to the 15 MHz gain staying within 1 dB of its final
@@ -282,7 +282,7 @@ The four lines are made as listed in the following table.
 | line | leg | diode | remark |
 |---|---|---|---|
 | vbp | 100 uA, XN1 (5 N_u) under XN1c | XP1, 5 P_u at 5 uA/um | low line noise ahead of the filter and a fast wake |
-| vbpc | 60 uA, XN3 under XN3c | XP3, 3 um at 20 uA/um | V_SG about 1.9 V (tt) |
+| vbpc | 60 uA, XN3 under XN3c, and 60 uA more from XN3b through XN3x while the one-shot runs | XP3, 3 um at 20 uA/um | V_SG about 1.9 V (tt) |
 | vbn | 60 uA from XP2 (3 P_u) on vbp_r under the vmid cascode XP2c | XN2 (3 N_u) under XN2c | diode at the same density and V_DS as the others |
 | vbnc | 100 uA from XP4 under XP4c | XN4 (hv) over XN5 (lv), a copy of the input stack of the core at its density | the leg current makes vbnc lead the core load at the pd release |
 
@@ -292,8 +292,10 @@ XCF1 (MIM) is returned to vdd, the reference of the PMOS sources that use the li
 gates of the users add about 1.3 pF to it. The vbn capacitor XCF2 is an lv NMOS gate of 2 pF
 returned to vss, within the lv rating because vbn stays under 1.13 V, and it carries the gates
 of 60 N_u. vbpc has a light filter (XRF3, XCF3) of about 10 kohm and 0.15 pF, loaded by 100
-cascode gates of 1.3 pF in all, with a corner near 10 MHz. It settles within 0.2 us and needs
-no wake bypass. XDPB on vbp, XDP on vbpc and XDN on vbnc each add about 3.3 pF of hv gate
+cascode gates of 1.3 pF in all, with a corner near 10 MHz. It needs no wake bypass, but its
+leg doubles while the one-shot runs, so that vbpc falls with vbnc at the pd release. The loop
+saturates low there while in is still above its working level, and the load's cascode then
+keeps its drain-source within the rating only if vbpc is near its level. XDPB on vbp, XDP on vbpc and XDN on vbnc each add about 3.3 pF of hv gate
 oxide, and XDB1 and XDB2 1.65 pF of MIM each to the buffer's lines. XDPB and XDN are drawn as
 2.5 um fingers, because the channel resistance of 10 um fingers made them noise sources at
 15 MHz. Every capacitor of the bias block, loop follower and buffer, with its largest
@@ -309,8 +311,9 @@ in power-down and a well at vdd would put 3.6 V across the drain junction.
 
 When pd falls, a one-shot bypasses the filter resistors of vbp and vbn. Node t ramps up once
 vbp_r is up, and its inverse x stays high until t turns XNX on. While x is high, XNS2 shorts the
-vbn resistor and a sink pulls bpn down, which turns XPS1 on across the vbp resistor. The devices
-of the one-shot and of the bypass gate bpn are listed in the following table.
+vbn resistor, a sink pulls bpn down, which turns XPS1 on across the vbp resistor, and XN3x
+doubles the vbpc leg. The devices of the one-shot, of the bypass gate bpn and of the vbpc boost
+are listed in the following table.
 
 | devices | function |
 |---|---|
@@ -321,6 +324,7 @@ of the one-shot and of the bypass gate bpn are listed in the following table.
 | XKX1 to XKX3 | three NMOS diodes of 4 um / 1 um, at low density, clamp x at 2.6 to 2.9 V |
 | XPB, XNBk | a small PMOS diode pulls bpn up to vdd - 0.55 to 0.6 V, and the keeper sink XNBk (gate at vhold) sets its current. The NMOS drain on bpn therefore never sees vdd. |
 | XNBc, XNB1, XNB2 | a 40 uA sink pulls bpn down while x is high |
+| XN3x, XN3b | 60 uA more in the vbpc leg while x is high; vbpc dips up to 0.3 V under its level and is back within 20 mV 0.4 us after x falls |
 | XPK1 to XPK3 | three PMOS diodes from vdd hold bpn at vdd - 2.3 to 2.6 V, which keeps the gate-bulk voltage of the bypass switch XPS1 within its rating |
 
 ### 10.2 Loop follower

@@ -500,3 +500,27 @@ stretch, and 62 to 64 those on the THD stretch.
     0.3u/40u sink on the follower's drain held that drain lower in power-down but saw
     3.36 V drain-source itself right after the release (runs J7, K1). Not kept. The next
     step is a higher power-down level of xo, in the drawn core's clamp.
+
+## 13. The release after an active spell
+
+78. **The load's cascode passed its rating at a pd release after an active spell.** After 2 us
+    of power-down that follows an active spell, in sits 0.24 V above its working level and
+    vbnc is up within 0.1 us of the release, so the loop saturates low (entry 30's case) while
+    vbpc is still falling from its power-down level, 1 V above its own. The node between the
+    load and its cascode then stays near vdd, and the cascode saw 3.351 V drain-source at ss,
+    3.6 V, 0 C, 3.332 V at tt, 3.6 V, 0 C and 3.304 V at ff_cold (stress bench with the second
+    release, schematic, 2026-12-24). The bench released pd only after the supply ramp, where
+    vbp still holds the load off (3.263 V), and ran slow transistors only at 3.0 V. Fix: while
+    the one-shot's x is high a second 60 uA mirror joins the vbpc leg (XN3x, XN3b), so vbpc
+    falls with vbnc: the cascode's drain-source is at most 3.173 V over the twelve crossings of
+    ss, tt and ff, 3.0 and 3.6 V, 0 and 70 C (runs f1), and 3.127 to 3.162 V after 0.3, 1, 5,
+    13 and 20 us of power-down at 3.6 V (runs plenA, plenB, plenC). Tried and not kept: a
+    bypass of vbpc's filter during the one-shot alone left 3.301 V (run v1); a 40 uA boost
+    left 3.229 V (v4); 120 uA gave 3.03 V but took vbpc 1.1 V under its level (v2). The two
+    devices redraw the channel's mismatch samples: the worst flatness at ss_hot is now
+    1.470 dB (sample 5) against 1.312 dB before, with 1.159 dB unchanged without mismatch, and
+    with the two devices tied to vss the samples are the same as with the boost (run dummy).
+    The wake is one 15 MHz step (0.067 us) longer at ss_cold and ss_hot, at most 1.07 us. They also move the saturation bench's
+    use of ngspice's transient operating point from ff_cold to tt and ss_hot (the reference
+    bench used it at five of eight corners before); the Newton solve first meets a singular
+    matrix in the replica's string, with the new devices' gate at vss as well.
