@@ -32,7 +32,7 @@ The channel `tia_channel` has the ports listed in the following table.
 | port | direction | function |
 |---|---|---|
 | in | input | element bottom electrode; its DC is set inside, the element bias is the bench's |
-| out | output | buffer output, drives 2 pF; DC 1.703 V (ff_hot) to 1.998 V (ss_cold) in the ac bench of the sign-off run of 2026-12-24 05:06, extracted core |
+| out | output | buffer output, drives 2 pF; DC 1.703 V (ff_hot) to 1.998 V (ss_cold) in the ac bench of the sign-off run of 2026-12-24 17:51, extracted core |
 | iref | input | 20 uA into the pin |
 | pd | input | power-down, active high, 1.2 V logic |
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V |
@@ -52,38 +52,38 @@ schematic. The table is written by doc/results_table.py from the sign-off run na
 
 | row | limit | at tt | worst (where) | status | source |
 |---|---|---|---|---|---|
-| function_typical | 0.75 to 1.3 Mohm | 1.033 | 1.033 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| function | 0.75 to 1.3 Mohm | 1.033 | 0.9108 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| transimpedance | 0.75 to 1.3 Mohm | - | 0.8743 (ff_cold sample 16) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| bandwidth | >= 18 MHz | - | 25.99 (ss_hot sample 13) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| peaking | <= 2 dB | 0.8813 | 0.8813 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| tia_loop_stability | >= 45 deg | 70.09 | 68.21 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| replica_loop_stability | >= 50 deg | 88.79 | 70.3 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| noise | <= 300 fA/rtHz | 184.5 | 204.2 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| noise_stretch | <= 200 fA/rtHz | 184.5 | 204.2 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| compression | >= 400 nA pp | 1269 | 846.4 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| thd_stretch | <= -40 dBc | -39.82 | -34.74 (ss_cold) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| dynamic_range | >= 40 dB | 58.19 | 53.78 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| model_agreement | <= 1.5 dB | 0.302 | 0.3316 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| supply_active | <= 4.5 mA | 3.222 | 3.222 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| supply_powerdown | <= 5 uA | 2.478 | 3.968 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| wake | <= 2 us | 0.5333 | 1 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| wake_after_active | <= 2 us | 0.3333 | 0.9333 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| overload | <= 0.5 us | 0.2 | 0.2 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| flatness | <= 1.5 dB | - | 1.312 (ss_hot sample 13) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| bandwidth_electrode | >= 18 MHz | 28.5 | 24.12 (ss_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| noise_electrode | <= 300 fA/rtHz | 197.1 | 217.9 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| psrr | <= 100 nA/V | 187.4 | 241.5 (ss_hot) | pending | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
-| stress_hv | <= 3.3 V | 2.989 | 3.296 (ff_hot) | met | schematic, signoff run of 2026-12-24 05:06 |
-| stress_hv_length | <= 0 devices | 0 | 0 (tt) | met | schematic, signoff run of 2026-12-24 05:06 |
-| stress_lv | <= 1.32 V | 1.051 | 1.127 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 05:06 |
-| reference_tc | -300 to 300 ppm/K | -15.2 | -38.16 (ss_cold) | met | schematic, signoff run of 2026-12-24 05:06 |
-| reference_tc_applied | <= -1500 ppm/K | -2256 | -2256 (tt) | met | schematic, signoff run of 2026-12-24 05:06 |
-| saturation | >= 0 mV | 665.5 | 20.19 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 05:06 |
-| replica_loop_crossing | >= 50 deg | - | 124.8 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 05:06 |
-| rf_dc | 0.8 to 1.25 Mohm | 0.9556 | 0.8426 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 05:06 |
+| function_typical | 0.75 to 1.3 Mohm | 1.033 | 1.033 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| function | 0.75 to 1.3 Mohm | 1.033 | 0.9108 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| transimpedance | 0.75 to 1.3 Mohm | - | 0.8768 (ff_cold sample 17) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| bandwidth | >= 18 MHz | - | 25.37 (ss_hot sample 5) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| peaking | <= 2 dB | 0.8813 | 0.8813 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| tia_loop_stability | >= 45 deg | 70.09 | 68.21 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| replica_loop_stability | >= 50 deg | 88.79 | 70.3 (ss_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| noise | <= 300 fA/rtHz | 184.5 | 204.2 (ff_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| noise_stretch | <= 200 fA/rtHz | 184.5 | 204.2 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| compression | >= 400 nA pp | 1269 | 846.4 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| thd_stretch | <= -40 dBc | -39.82 | -34.74 (ss_cold) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| dynamic_range | >= 40 dB | 58.19 | 53.78 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| model_agreement | <= 1.5 dB | 0.3022 | 0.3317 (ss_hot) | met | model, parameters from block benches on the extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| supply_active | <= 4.5 mA | 3.222 | 3.222 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| supply_powerdown | <= 5 uA | 2.478 | 3.968 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| wake | <= 2 us | 0.5333 | 1.067 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| wake_after_active | <= 2 us | 0.3333 | 0.9333 (ss_hot) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| overload | <= 0.5 us | 0.2 | 0.2 (tt) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| flatness | <= 1.5 dB | - | 1.47 (ss_hot sample 5) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| bandwidth_electrode | >= 18 MHz | 28.5 | 24.12 (ss_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| noise_electrode | <= 300 fA/rtHz | 197.1 | 217.9 (ff_hot) | stretch, gates nothing | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| psrr | <= 100 nA/V | 187.8 | 242.1 (ss_hot) | pending | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
+| stress_hv | <= 3.3 V | 2.989 | 3.296 (ff_hot) | met | schematic, signoff run of 2026-12-24 17:51 |
+| stress_hv_length | <= 0 devices | 0 | 0 (tt) | met | schematic, signoff run of 2026-12-24 17:51 |
+| stress_lv | <= 1.32 V | 1.051 | 1.127 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 17:51 |
+| reference_tc | -300 to 300 ppm/K | -15.42 | -38.81 (x_ss_cold_high) | met | schematic, signoff run of 2026-12-24 17:51 |
+| reference_tc_applied | <= -1500 ppm/K | -2267 | -2254 (ff_cold) | met | schematic, signoff run of 2026-12-24 17:51 |
+| saturation | >= 0 mV | 665.6 | 20.19 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 17:51 |
+| replica_loop_crossing | >= 50 deg | - | 124.8 (x_ss_hot_low) | met | schematic, signoff run of 2026-12-24 17:51 |
+| rf_dc | 0.8 to 1.25 Mohm | 0.9556 | 0.8426 (ff_cold) | met | extracted core, the rest schematic, signoff run of 2026-12-24 17:51 |
 
-The model bench at each corner gives the figures in the following table, beside the transistors' (signoff run of 2026-12-24 05:06, block benches and channel on the drawn core extracted, the rest schematic). The transistors' transimpedance is the ac bench's, their noise the channel's .noise, their 1 dB point the linearity bench's, and their dynamic range is computed from those two as the model's is. The table is written by `doc/results_table.py RUN --model`.
+The model bench at each corner gives the figures in the following table, beside the transistors' (signoff run of 2026-12-24 17:51, block benches and channel on the drawn core extracted, the rest schematic). The transistors' transimpedance is the ac bench's, their noise the channel's .noise, their 1 dB point the linearity bench's, and their dynamic range is computed from those two as the model's is. The table is written by `doc/results_table.py RUN --model`.
 
 | corner | Zt 15 MHz model / transistors (Mohm) | noise model / transistors (fA/rtHz) | noise error (dB) | 1 dB point model / transistors (nA pp) | dynamic range model / transistors (dB) |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ table (drawn core extracted, the rest schematic).
 | ff_cold | 2.150 | 0.913 | 34.6 | 0.85 | 0.33 |
 | ff_hot | 2.389 | 0.926 | 30.6 | 0.84 | 0.78 |
 
-With mismatch the transimpedance spans 0.874 Mohm (ff_cold) to 1.146 Mohm (ss_cold), inside the
+With mismatch the transimpedance spans 0.877 Mohm (ff_cold) to 1.165 Mohm (ss_cold), inside the
 0.825 to 1.18 Mohm band that is 10 % inside both limits. The stress rows hold hv devices to the
 process specification's 3.3 V on gate-source, gate-drain, gate-bulk and drain-source, count no
 drain- or source-to-bulk junction (rated 12 V, BVDSS 5.3 V) and fail any hv NMOS under 0.6 um or
@@ -116,12 +116,12 @@ the saturation margin is 20 mV, and slow and typical transistors at 3.6 V, 0 C, 
 cascode comes closest to its drain-source rating at that release.
 
 Three own rows go beyond the specification, and the datasheet's section 8 gives them at each
-corner (sign-off run of 2026-12-24 05:06, drawn core extracted, the stress bench on the
-schematic). Supply ripple referred to the input is 187 (tt) to 242 nA/V (ss_hot) against the
+corner (sign-off run of 2026-12-24 17:51, drawn core extracted, the stress bench on the
+schematic). Supply ripple referred to the input is 188 (tt) to 242 nA/V (ss_hot) against the
 row's 100 nA/V, and the row stands in signoff/pending after three recorded attempts. After a
 transmit burst of three periods of 20 uA pp at 15 MHz the tone is back within 1 dB in 0.133
 to 0.2 us, and the stress bench carries the same burst, with the feedback line's gate at
-3.265 V at the vctrl-highest crossing. With 200 fF more at in, for an electrode whose
+3.2645 V at the vctrl-highest crossing. With 200 fF more at in, for an electrode whose
 capacitance would come on top of the pad's, the bandwidth is at least 24.1 MHz (ss_hot) and the
 noise at most 217.9 fA/rtHz (ff_hot).
 
@@ -164,8 +164,8 @@ The picture is made by doc/render_layout.py (`make layout-png`) from the built G
 
 The bias block, the loop follower and the buffer are not drawn yet. Their capacitors and the
 floor plan estimate of the 70 x 55.4 um strip beside tia_core are listed in doc/capacitors.md
-(`make capacitors`, from the sign-off run of 2026-12-24 05:06): the three leaves need about
-189 % of the strip's device level, the excess being the hv MOS decoupling of vbp, vbpc and
+(`make capacitors`, from the sign-off run of 2026-12-24 17:51): the three leaves need about
+190 % of the strip's device level, the excess being the hv MOS decoupling of vbp, vbpc and
 vbnc, which the supply rejection at ss_hot and the flatness need (doc/failures.md 76 and 77).
 
 ## 5. Commands

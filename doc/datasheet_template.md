@@ -295,8 +295,9 @@ of 60 N_u. vbpc has a light filter (XRF3, XCF3) of about 10 kohm and 0.15 pF, lo
 cascode gates of 1.3 pF in all, with a corner near 10 MHz. It needs no wake bypass, but its
 leg doubles while the one-shot runs, so that vbpc falls with vbnc at the pd release. The loop
 saturates low there while in is still above its working level, and the load's cascode then
-keeps its drain-source within the rating only if vbpc is near its level. XDPB on vbp, XDP on vbpc and XDN on vbnc each add about 3.3 pF of hv gate
-oxide, and XDB1 and XDB2 1.65 pF of MIM each to the buffer's lines. XDPB and XDN are drawn as
+keeps its drain-source within the rating only if vbpc is near its level. XDPB on vbp, XDP on
+vbpc and XDN on vbnc each add about 3.3 pF of hv gate oxide, and XDB1 and XDB2 1.65 pF of MIM
+each to the buffer's lines. XDPB and XDN are drawn as
 2.5 um fingers, because the channel resistance of 10 um fingers made them noise sources at
 15 MHz. Every capacitor of the bias block, loop follower and buffer, with its largest
 voltage, area and the row that needs it, is listed in doc/capacitors.md with the floor plan
