@@ -1,4 +1,4 @@
-stress: terminal-pair voltages over the supply ramp, power-down and an active spell
+stress: terminal-pair voltages over the supply ramp, power-down and two active spells
 * ------------------------------------------------------------------------------------------
 * stress.sp: device ratings over ramp, power-down and pd edges
 * ------------------------------------------------------------------------------------------

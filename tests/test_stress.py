@@ -95,14 +95,17 @@ def signals(t, swap=False, hi=3.1, lo=2.0):
             "vdd": 3.6 + z}
 
 
+def with_peaks(t):
+    """t with a sample exactly on every triangle's peak of signals(), so the answers are exact."""
+    return np.unique(np.concatenate((t, np.array([5, 15, 25, 27, 30, 47]) * US)))
+
+
 def make_case(d, drop=None, seed=3, swap=False, order=None):
     with open(os.path.join(d, "cell.spice"), "w") as f:
         f.write(CELL)
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write(DECK)
-    t = uneven_time(50 * US, 0.05 * US, seed)
-    # samples exactly on every triangle's peak, so the answers are exact
-    t = np.unique(np.concatenate((t, np.array([5, 15, 25, 27, 30, 47]) * US)))
+    t = with_peaks(uneven_time(50 * US, 0.05 * US, seed))
     sig = signals(t, swap)
     names = order or list(sig)
     names = [n for n in names if n != drop]
@@ -169,8 +172,7 @@ def test_hv_max_picks_larger_device_in_both_orders(tmp_path):
     # raise XQ's g-b to 3.6 V, above XH's 3.4 V: the maximum and the report's first line
     # must follow it whatever the order of the record's columns
     d = make_case(tmp_path)
-    t = uneven_time(50 * US, 0.05 * US, 5)
-    t = np.unique(np.concatenate((t, np.array([5, 15, 25, 27, 30, 47]) * US)))
+    t = with_peaks(uneven_time(50 * US, 0.05 * US, 5))
     sig = signals(t, hi=3.6)
     for order in (list(sig), list(reversed(list(sig)))):
         write_raw(os.path.join(d, "stress.raw"), ["time"] + order, [t] + [sig[n] for n in order])

@@ -520,7 +520,8 @@ stretch, and 62 to 64 those on the THD stretch.
     devices redraw the channel's mismatch samples: the worst flatness at ss_hot is now
     1.470 dB (sample 5) against 1.312 dB before, with 1.159 dB unchanged without mismatch, and
     with the two devices tied to vss the samples are the same as with the boost (run dummy).
-    The wake is one 15 MHz step (0.067 us) longer at ss_cold and ss_hot, at most 1.07 us. They also move the saturation bench's
-    use of ngspice's transient operating point from ff_cold to tt and ss_hot (the reference
-    bench used it at five of eight corners before); the Newton solve first meets a singular
-    matrix in the replica's string, with the new devices' gate at vss as well.
+    The wake is one 15 MHz step (0.067 us) longer at ss_cold and ss_hot, at most 1.07 us. The
+    two devices also move the saturation bench's use of ngspice's transient operating point
+    from ff_cold to tt and ss_hot (the reference bench used it at five of eight corners
+    before); the Newton solve first meets a singular matrix in the replica's string, with the
+    new devices' gate at vss as well.
